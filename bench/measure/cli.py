@@ -1,0 +1,159 @@
+"""Command line of the measurement code."""
+
+import argparse
+import math
+import re
+import sys
+
+from compression import compression
+from envelope import envelope
+from record import MeasurementError, read_record
+from tones import flatness, tones
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+# option values
+
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not value > 0 or not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"must be positive: {text!r}")
+    return value
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text!r}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be 1 or more: {text!r}")
+    return value
+
+
+def run_point(text):
+    """FILE:F_LO:F_BB"""
+    parts = text.rsplit(":", 2)
+    if len(parts) != 3 or not parts[0]:
+        raise argparse.ArgumentTypeError(f"expected FILE:F_LO:F_BB, got {text!r}")
+    return parts[0], positive(parts[1]), positive(parts[2])
+
+
+def named_point(text):
+    """NAME=FILE:F_LO:F_BB"""
+    name, equals, rest = text.partition("=")
+    if not equals or not NAME.match(name):
+        raise argparse.ArgumentTypeError(f"expected NAME=FILE:F_LO:F_BB, got {text!r}")
+    return (name, *run_point(rest))
+
+
+def step(text):
+    """AMPLITUDE:FILE"""
+    amplitude, colon, path = text.partition(":")
+    if not colon or not path:
+        raise argparse.ArgumentTypeError(f"expected AMPLITUDE:FILE, got {text!r}")
+    return positive(amplitude), path
+
+
+# subcommands
+
+def run_tones(options):
+    record = read_record(options.record, options.signal)
+    return tones(record, options.f_lo, options.f_bb, options.amp, options.periods, options.end)
+
+
+def run_flatness(options):
+    names = [point[0] for point in options.point]
+    if len(set(names)) < len(names) or "gain_ref_db" in names:
+        raise MeasurementError("point names must be unique and not gain_ref_db")
+    path, f_lo, f_bb = options.ref
+    reference = (read_record(path, options.signal), f_lo, f_bb)
+    points = [(name, read_record(path, options.signal), f_lo, f_bb)
+              for name, path, f_lo, f_bb in options.point]
+    return flatness(reference, points, options.amp, options.periods)
+
+
+def run_compression(options):
+    steps = [(amplitude, read_record(path, options.signal)) for amplitude, path in options.step]
+    return compression(steps, options.f_lo, options.f_bb, options.periods, options.probe)
+
+
+def run_envelope(options):
+    record = read_record(options.record, options.signal)
+    return envelope(record, options.f_lo, options.f_bb, options.amp, options.enable,
+                    options.guard, options.settle_window, options.bandwidth)
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(
+        prog="measure", description="Figures of the upconverter benches from ngspice records.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def command(name, run, summary):
+        sub = commands.add_parser(name, help=summary)
+        sub.set_defaults(run=run)
+        sub.add_argument("--signal", default="out", help="signal column (default out)")
+        sub.add_argument("--print", action="append", dest="keep", metavar="FIGURE",
+                         help="print only these figures (default: all)")
+        return sub
+
+    sub = command("tones", run_tones, "gain, image and LO feedthrough")
+    sub.add_argument("--record", required=True)
+    sub.add_argument("--f-lo", type=positive, required=True)
+    sub.add_argument("--f-bb", type=positive, required=True)
+    sub.add_argument("--amp", type=positive, required=True)
+    sub.add_argument("--periods", type=count, default=2)
+    sub.add_argument("--end", type=positive, help="window end in s (default: end of record)")
+
+    sub = command("flatness", run_flatness, "gain of each point against a reference")
+    sub.add_argument("--ref", type=run_point, required=True, metavar="FILE:F_LO:F_BB")
+    sub.add_argument("--point", type=named_point, action="append", required=True,
+                     metavar="NAME=FILE:F_LO:F_BB")
+    sub.add_argument("--amp", type=positive, required=True)
+    sub.add_argument("--periods", type=count, default=2)
+
+    sub = command("compression", run_compression, "output 1 dB compression point")
+    sub.add_argument("--f-lo", type=positive, required=True)
+    sub.add_argument("--f-bb", type=positive, required=True)
+    sub.add_argument("--periods", type=count, default=2)
+    sub.add_argument("--step", type=step, action="append", required=True,
+                     metavar="AMPLITUDE:FILE")
+    sub.add_argument("--probe", action="append", default=[], metavar="COLUMN",
+                     help="column reported at the 1 dB point (log only)")
+
+    sub = command("envelope", run_envelope, "settling of the wanted sideband after enable")
+    sub.add_argument("--record", required=True)
+    sub.add_argument("--f-lo", type=positive, required=True)
+    sub.add_argument("--f-bb", type=positive, required=True)
+    sub.add_argument("--amp", type=positive, required=True)
+    sub.add_argument("--enable", type=float, required=True, help="enable time in s")
+    sub.add_argument("--guard", type=positive, default=20e-9)
+    sub.add_argument("--settle-window", type=positive, default=100e-9)
+    sub.add_argument("--bandwidth", type=positive, default=200e6)
+    return parser
+
+
+def main(argv=None):
+    options = build_parser().parse_args(argv)
+    try:
+        figures = options.run(options)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+        if options.keep:
+            known = [name for name, _ in figures]
+            unknown = [name for name in options.keep if name not in known]
+            if unknown:
+                raise MeasurementError(f"no figure {', '.join(unknown)} (has {', '.join(known)})")
+            figures = [(name, value) for name, value in figures if name in options.keep]
+    except MeasurementError as error:
+        print(f"measure {options.command}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    return 0

@@ -1,0 +1,71 @@
+"""Output 1 dB compression point from a set of amplitude steps."""
+
+import math
+import sys
+
+import numpy as np
+
+from record import MeasurementError
+from spectrum import db
+from tones import gain
+
+LOAD_OHM = 100
+
+
+def probe_at_minimum(record, probes, f_bb, periods):
+    """Probe columns at the instant the first one is lowest in the window."""
+    stop = record.time[-1]
+    inside = record.time >= stop - periods / f_bb
+    for name in probes:
+        if name not in record.columns:
+            raise MeasurementError(f"{record.path}: no column {name!r}")
+    lowest = np.flatnonzero(inside)[np.argmin(record.columns[probes[0]][inside])]
+    return np.array([record.columns[name][lowest] for name in probes])
+
+
+def compression(steps, f_lo, f_bb, periods, probes=()):
+    """steps holds (input amplitude in V, record), in any order.
+
+    probes name record columns that are reported at the 1 dB point, read where the
+    first of them is lowest, for example a device's Vds and its Vdsat.
+    """
+    steps = sorted(steps, key=lambda step: step[0])
+    amplitudes = [amplitude for amplitude, _ in steps]
+    if len(steps) < 3:
+        raise MeasurementError("compression needs at least three steps")
+    if len(set(amplitudes)) < len(amplitudes):
+        raise MeasurementError("two steps share one amplitude")
+
+    inputs = np.array([db(amplitude) for amplitude in amplitudes])
+    gains = np.array([gain(record, f_lo, f_bb, amplitude, periods)
+                      for amplitude, record in steps])
+
+    # small-signal gain
+    gain_ss = gains[0]
+    if abs(gains[1] - gain_ss) > 0.2:
+        raise MeasurementError(
+            f"smallest step is not small-signal: gain moves by {gains[1] - gain_ss:.2f} dB "
+            f"from {amplitudes[0]:g} V to {amplitudes[1]:g} V")
+
+    # bracketing steps
+    target = gain_ss - 1
+    compressed = np.flatnonzero(gains <= target)
+    if not compressed.size:
+        raise MeasurementError(
+            f"gain never drops by 1 dB (at most {gain_ss - gains.min():.2f} dB "
+            f"up to {amplitudes[-1]:g} V)")
+    upper = compressed[0]
+    lower = upper - 1
+
+    # interpolation in input dB
+    fraction = (gains[lower] - target) / (gains[lower] - gains[upper])
+    input_db = inputs[lower] + fraction * (inputs[upper] - inputs[lower])
+    output_db = input_db + target
+    op1db = output_db - 10 * math.log10(2 * LOAD_OHM) + 30
+    if probes:
+        below = probe_at_minimum(steps[lower][1], probes, f_bb, periods)
+        above = probe_at_minimum(steps[upper][1], probes, f_bb, periods)
+        at_point = below + fraction * (above - below)
+        readings = ", ".join(f"{name} {value:.3f}" for name, value in zip(probes, at_point))
+        print(f"at the 1 dB point: {readings}", file=sys.stderr)
+    return [("op1db_dbm", op1db), ("gain_ss_db", gain_ss)]

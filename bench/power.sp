@@ -1,0 +1,23 @@
+* Active power at 5 GHz LO, small-signal baseband
+.include bench/fixture.spice
+.include netlist/iq_upconverter.spice
+.option num_threads=1 method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Xbb bb_ip bb_in bb_qp bb_qn baseband_source amp=0.01 fbb=200e6
+Xlo lo_ip lo_in lo_qp lo_qn lo_source flo=5e9
+Xiref iref iref_source
+Xdut vdd 0 bb_ip bb_in bb_qp bb_qn lo_ip lo_in lo_qp lo_qn iref vdd vdd vdd out_p out_n iq_upconverter
+Xload out_p out_n output_load
+
+.tran 1p 11n 0 3p
+
+* average over the last two baseband periods; iref comes from its own supply
+.control
+run
+let supply_power = -v(vdd) * i(Vdd)
+meas tran average_power avg supply_power from=1n to=11n
+let p_mw = average_power * 1000
+print p_mw
+.endc
+.end

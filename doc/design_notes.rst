@@ -1,0 +1,62 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come
+from schematic runs named in the entry.
+
+Pre-PA gain at 0.1 GHz far above the gain at 2 GHz
+--------------------------------------------------
+
+With the 10 kohm feedback resistor of the first plan, a held-switch ``.ac`` of the
+mixer, pre-PA and PA gave 25 dB at 0.1 GHz and 15 dB at 2 GHz at typical, and 14 dB
+more at 0.1 GHz at slow. The self-biased inverters have a low-frequency gain near
+20, and their summing node rolls off from 300 to 500 MHz, so the response falls all
+the way from 0.1 to 5 GHz. The feedback resistor carries no DC, so it only sets the
+low-frequency gain. We lowered it to 1 kohm (rppd, 0.5 by 1.9 um). The same ``.ac``
+then gives 0.5 dB (typical) and 4.3 dB (slow) between 0.1 and 2 GHz, and the 7.35 pF
+coupling capacitor trims the low end, because the input impedance of the amplifier
+is now low.
+
+Conversion gain short at the slow corner
+----------------------------------------
+
+``signoff sim signoff/upconverter.toml gain_2g --corner slow`` gives 4.7 dB against
+the 8 dB limit, while typical gives 9.4 dB. At slow (1.08 V, -40 C) Vtn + |Vtp| of the
+0.2 um inverters takes almost the whole supply, each inverter draws about a fifth of
+its typical current, and the summing node is limited by gm over its capacitance. In
+``.ac``, the gain from the inverter gates to the summing node at 2 GHz is 16 dB at
+typical and 11 dB at slow. Wider inverters do not help, because their Miller input
+capacitance loads the mixer network by as much as their gm adds (80/120 um was the
+best of 60/96 to 200/320 um), and longer channels add more capacitance than current.
+The row stays open. Candidates for the next pass are a forward bias of the pre-PA
+n-well at slow and a lower PA-gate load on the summing node.
+
+Sequencer flops unknown after reset
+-----------------------------------
+
+The first ``transmit`` run gave lo_en 80 ns after enable instead of 40 ns. The bench
+held rst_n low from time zero, and Icarus sees no falling edge on an input that starts
+low, so the asynchronous reset never fired and the flops stayed unknown until the
+sequence flushed them. The benches now give a reset pulse (high, low from 1 to 5 ns,
+then high), as a power-on reset does.
+
+Loop gain read at one inverter gate
+-----------------------------------
+
+The first stability bench cut the loop between one feedback network and its
+inverter. At low frequency the other inverter on the same summing node is then a
+diode-connected load, so the cut loop showed a gain near one and no crossing at all.
+The probe now cuts both feedback networks of one output off the inverters at the
+summing node, which gives a low-frequency loop gain of 27 dB and a crossing near
+240 MHz at typical. The sign of Tian's formula was checked on an ideal inverting
+amplifier with a known loop gain of 100 before it was used here.
+
+Synthesized clock gate draws current while idle
+-----------------------------------------------
+
+The OR-type clock gate maps in Yosys with ABC to ``sg13g2_nand2b_1`` with clk on its
+inverted input. That cell's inner inverter toggles with clk while the gate is closed,
+so the synthesized sequencer drew 0.52 uA at fast (1.32 V, 85 C) with clk running,
+over its 0.5 uA share, where ``sg13g2_or2_1`` in its place draws 0.24 uA, all leakage.
+The gate must be mapped to ``sg13g2_or2_1`` by hand in the flow. This is open until the
+flow lands.

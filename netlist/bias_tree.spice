@@ -1,0 +1,52 @@
+* Bias tree, iref mirrored to the LO buffer and PA driver diodes
+.subckt bias_tree vdd vss iref en ib_loi ib_loq ib_pa
+
+* enable
+XMinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static load
+XMinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static load
+
+* reference diode, 50 uA
+* Every NMOS unit is a self-cascode, long bottom and short top. The resistor
+* drops the diode's own drain by 0.3 V so that it sees the Vds of the sink at slow.
+XMn0a n0m iref n0s vss sg13_lv_nmos w=2u l=2u ng=1 ; bottom, runs in triode
+XMn0b n0d iref n0m vss sg13_lv_nmos w=8u l=0.5u ng=1 ; top, saturated
+XRn0 iref n0d vss rppd w=0.5u l=12u b=0 ; about 6.2 kohm
+XMn0s n0s en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; copy of sink switch
+
+* sink into the PMOS diode, two units
+XMn1a n1m iref n1s vss sg13_lv_nmos w=2u l=2u ng=1 ; same as reference
+XMn1b pbias iref n1m vss sg13_lv_nmos w=8u l=0.5u ng=1 ; same as reference
+XMn1s n1s en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; third device of the stack
+XMn2a n2m iref n2s vss sg13_lv_nmos w=2u l=2u ng=1 ; same as reference
+XMn2b pbias iref n2m vss sg13_lv_nmos w=8u l=0.5u ng=1 ; same as reference
+XMn2s n2s en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; third device of the stack
+
+* PMOS diode, 100 uA
+* PMOS units are self-cascodes too. They are sized for 0.23 V across an output
+* at slow (0.85 V out of 1.08 V), and kept small enough for the gate line to
+* settle well inside 30 ns.
+XMp0a p0m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; bottom, runs in triode
+XMp0b pbias pbias p0m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; top, saturated
+
+* outputs, one unit per 100 uA
+XMp1a p1m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
+XMp1b ib_loi pbias p1m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
+XMp2a p2m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
+XMp2b ib_loq pbias p2m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
+XMp3a p3m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
+XMp3b ib_pa pbias p3m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
+XMp4a p4m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
+XMp4b ib_pa pbias p4m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
+
+* power-down
+XMpu pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; lifts PMOS gates
+XMpd iref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds NMOS gates
+
+* estimated wire loads, to be removed once the block is drawn
+Cwref iref vss 10f
+Cwen en vss 10f
+Cwpb pbias vss 10f
+Cwloi ib_loi vss 15f
+Cwloq ib_loq vss 15f
+Cwpa ib_pa vss 20f
+.ends bias_tree

@@ -1,0 +1,76 @@
+import math
+
+import pytest
+from scipy.integrate import quad
+from scipy.optimize import brentq
+
+from cli import main
+from compression import compression
+from record import MeasurementError, read_record
+from synthesize import db_to_ratio, limited, time_points, write_record
+
+F_LO = 2e9
+F_BB = 200e6
+GAIN = 4.0
+SATURATION = 0.3
+
+
+def fundamental(drive):
+    """Fundamental of tanh(drive cos x), relative to a unit input."""
+    return 2 / math.pi * quad(lambda x: math.tanh(drive * math.cos(x)) * math.cos(x),
+                              0, math.pi, epsabs=1e-13, epsrel=1e-13)[0]
+
+
+def known_point():
+    """Input amplitude and output dBm at 1 dB compression, by a fine solve."""
+    drive = brentq(lambda d: fundamental(d) / d - db_to_ratio(-1), 0.1, 3, xtol=1e-14)
+    output = SATURATION * fundamental(drive)
+    return drive * SATURATION / GAIN, 10 * math.log10(output ** 2 / 200 / 1e-3)
+
+
+def steps(tmp_path, levels):
+    """One record per step, levels in dB against the 1 dB input amplitude."""
+    point, _ = known_point()
+    time = time_points(2 / F_BB, 3 * (F_LO + F_BB))
+    result = []
+    for number, level in enumerate(levels):
+        amplitude = point * db_to_ratio(level)
+        path = write_record(tmp_path / f"step_{number}.txt", time,
+                            limited(time, F_LO, F_BB, amplitude, GAIN, SATURATION))
+        result.append((amplitude, path))
+    return result
+
+
+def measure(steps):
+    return dict(compression([(amplitude, read_record(path)) for amplitude, path in steps],
+                            F_LO, F_BB, 2))
+
+
+def test_known_point_in_shuffled_steps(tmp_path, capsys):
+    levels = [-0.25, -20.25, 1.75, -6.25, -3.25, 0.75, -12.25, -1.25, -2.25]
+    arguments = ["compression", "--f-lo", "2e9", "--f-bb", "200e6", "--periods", "2"]
+    for amplitude, path in steps(tmp_path, levels):
+        arguments += ["--step", f"{amplitude!r}:{path}"]
+    assert main(arguments) == 0
+
+    result = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    _, op1db = known_point()
+    assert list(result) == ["op1db_dbm", "gain_ss_db"]
+    assert float(result["gain_ss_db"]) == pytest.approx(20 * math.log10(GAIN), abs=0.05)
+    assert float(result["op1db_dbm"]) == pytest.approx(op1db, abs=0.1)
+
+
+def test_step_order_does_not_matter(tmp_path):
+    levels = [-20.25, -12.25, -6.25, -3.25, -2.25, -1.25, -0.25, 0.75, 1.75]
+    forward = steps(tmp_path, levels)
+    assert measure(forward) == measure(forward[::-1])
+
+
+def test_no_compression_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="never drops"):
+        measure(steps(tmp_path, [-30, -20, -12, -8]))
+
+
+def test_large_first_step_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="not small-signal"):
+        measure(steps(tmp_path, [0, 1, 2, 3]))
