@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 from scipy.integrate import quad
 from scipy.optimize import brentq
@@ -74,3 +75,42 @@ def test_no_compression_fails(tmp_path):
 def test_large_first_step_fails(tmp_path):
     with pytest.raises(MeasurementError, match="not small-signal"):
         measure(steps(tmp_path, [0, 1, 2, 3]))
+
+
+def probed_steps(tmp_path, levels, lowest):
+    """Records with probe columns: vds dips to lowest[k] once, vdsat is 0.1 V above it."""
+    point, _ = known_point()
+    time = time_points(2 / F_BB, 3 * (F_LO + F_BB))
+    result = []
+    for number, (level, dip) in enumerate(zip(levels, lowest)):
+        amplitude = point * db_to_ratio(level)
+        out = limited(time, F_LO, F_BB, amplitude, GAIN, SATURATION)
+        vds = 0.5 - (0.5 - dip) * np.exp(-((time - time[-1] + 1 / F_BB) * F_BB * 20) ** 2)
+        path = tmp_path / f"probed_{number}.txt"
+        np.savetxt(path, np.column_stack([time, out, vds, vds + 0.1]), fmt="%.8e",
+                   header="time out vds vdsat", comments="")
+        result.append((amplitude, path))
+    return result
+
+
+def test_probe_read_at_the_point(tmp_path, capsys):
+    # the 1 dB point is at level 0, halfway between the third and fourth steps
+    levels = [-20, -10, -0.5, 0.5, 3]
+    lowest = [0.40, 0.35, 0.30, 0.20, 0.05]
+    arguments = ["compression", "--f-lo", "2e9", "--f-bb", "200e6",
+                 "--probe", "vds", "--probe", "vdsat"]
+    for amplitude, path in probed_steps(tmp_path, levels, lowest):
+        arguments += ["--step", f"{amplitude!r}:{path}"]
+    assert main(arguments) == 0
+
+    log = capsys.readouterr().err
+    readings = dict(item.split() for item in log.split(":", 1)[1].split(","))
+    assert float(readings["vds"]) == pytest.approx(0.25, abs=0.02)
+    assert float(readings["vdsat"]) == pytest.approx(0.35, abs=0.02)
+
+
+def test_probe_of_missing_column_fails(tmp_path):
+    arguments = ["compression", "--f-lo", "2e9", "--f-bb", "200e6", "--probe", "vds"]
+    for amplitude, path in steps(tmp_path, [-20, -10, -0.5, 2]):
+        arguments += ["--step", f"{amplitude!r}:{path}"]
+    assert main(arguments) == 1

@@ -87,3 +87,18 @@ def test_flatness_names_must_differ(tmp_path, names):
     for name in names:
         arguments += ["--point", f"{name}={path}:2e9:200e6"]
     assert main(arguments) == 1
+
+
+def test_print_keeps_named_figures(tmp_path, capsys):
+    path = output_record(tmp_path / "out.txt", 2e9, 200e6, gain=10)
+    result = figures(["tones", "--record", str(path), "--f-lo", "2e9", "--f-bb", "200e6",
+                      "--amp", "0.01", "--print", "lo_dbc", "--print", "image_dbc"], capsys)
+    assert list(result) == ["image_dbc", "lo_dbc"]
+    assert result["lo_dbc"] == pytest.approx(-40, abs=0.05)
+
+
+def test_print_of_unknown_figure_fails(tmp_path, capsys):
+    path = output_record(tmp_path / "out.txt", 2e9, 200e6, gain=10)
+    assert main(["tones", "--record", str(path), "--f-lo", "2e9", "--f-bb", "200e6",
+                 "--amp", "0.01", "--print", "gain"]) == 1
+    assert capsys.readouterr().out == ""
