@@ -17,6 +17,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -38,3 +38,15 @@ Cp out_p 0 50f
 Cn out_n 0 50f
 Rload out_p out_n 100
 .ends output_load
+
+* 50 MHz clock through 50 ohm, rising edges at 19, 39, 59 ns and on
+.subckt clock_source clk
+Vclk source 0 pulse(0 {vdd} 18.95n 100p 100p 9.9n 20n)
+Rclk source clk 50
+.ends clock_source
+
+* power-on reset, low from 1 to 5 ns, so the flops see an edge
+.subckt reset_source rst_n
+Vrst source 0 pulse({vdd} 0 1n 100p 100p 4n 1)
+Rrst source rst_n 50
+.ends reset_source

@@ -9,12 +9,9 @@ Xbb bb_ip bb_in bb_qp bb_qn baseband_source amp=0.01 fbb=20e6
 Xlo lo_ip lo_in lo_qp lo_qn lo_source flo=1e9
 Xiref iref iref_source
 
-* 50 MHz clock running, enable held low
-Vclk clk_source 0 pulse(0 {vdd} 18.95n 100p 100p 9.9n 20n)
-* reset pulse from 1 to 5 ns, an edge the flops see
-Vrst rst_source 0 pulse({vdd} 0 1n 100p 100p 4n 1)
-Rclk clk_source clk 50
-Rrst rst_source rst_n 50
+* clk running, enable held low
+Xclk clk clock_source
+Xrst rst_n reset_source
 Ren 0 enable 50
 
 * The sequencer stands in as d_cosim with kit buffers at its pins, on a supply of its own,

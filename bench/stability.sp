@@ -39,8 +39,8 @@ Cw_out_p sum_p 0 30f
 Cw_out_n sum_n 0 30f
 
 * PA load behind its series inductors
-XLpa_p sum_p pa_ip 0 inductor l_nh=2
-XLpa_n sum_n pa_in 0 inductor l_nh=2
+XLpa_p sum_p pa_ip 0 inductor l_nh=3
+XLpa_n sum_n pa_in 0 inductor l_nh=3
 Ipa vdd ib 200u
 Xpa vdd 0 vdd ib pa_ip pa_in out_p out_n pk_p pk_n pa_driver
 XLpk_p pk_p vdd 0 inductor l_nh=0.5

@@ -9,13 +9,11 @@ Xbb bb_ip bb_in bb_qp bb_qn baseband_source amp=0.01 fbb=20e6
 Xlo lo_ip lo_in lo_qp lo_qn lo_source flo=1e9
 Xiref iref iref_source
 
-* 50 MHz clock with rising edges at 19, 39, 59 ns, enable 1 ns after the first
-Vclk clk_source 0 pulse(0 {vdd} 18.95n 100p 100p 9.9n 20n)
-* reset pulse from 1 to 5 ns, an edge the flops see
-Vrst rst_source 0 pulse({vdd} 0 1n 100p 100p 4n 1)
+Xclk clk clock_source
+Xrst rst_n reset_source
+
+* enable 1 ns after the rising clk edge at 19 ns
 Ven enable_source 0 pulse(0 {vdd} 19.95n 100p 100p 1 2)
-Rclk clk_source clk 50
-Rrst rst_source rst_n 50
 Ren enable_source enable 50
 
 Xseq vdd 0 clk rst_n enable bias_en lo_en pa_en ready wake_sequencer_cosim

@@ -1,15 +1,18 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come
-from schematic runs named in the entry.
+Each entry is a failure met while designing, with its cause and the fix. Every figure
+is from schematic transistors. The held-switch ``.ac`` runs named below were scratch
+decks of the mixer (switches held on), its series inductors, the pre-PA and the PA
+driver, driven in phase on I and Q so that the summing node sees the upper sideband,
+and are not kept in the repository.
 
 Pre-PA gain at 0.1 GHz far above the gain at 2 GHz
 --------------------------------------------------
 
-With the 10 kohm feedback resistor of the first plan, a held-switch ``.ac`` of the
-mixer, pre-PA and PA gave 25 dB at 0.1 GHz and 15 dB at 2 GHz at typical, and 14 dB
-more at 0.1 GHz at slow. The self-biased inverters have a low-frequency gain near
+With the 10 kohm feedback resistor of the first plan, a held-switch ``.ac`` gave
+25 dB at 0.1 GHz and 15 dB at 2 GHz at typical, and 14 dB more at 0.1 GHz than at
+2 GHz at slow. The self-biased inverters have a low-frequency gain near
 20, and their summing node rolls off from 300 to 500 MHz, so the response falls all
 the way from 0.1 to 5 GHz. The feedback resistor carries no DC, so it only sets the
 low-frequency gain. We lowered it to 1 kohm (rppd, 0.5 by 1.9 um). The same ``.ac``
@@ -20,16 +23,21 @@ is now low.
 Conversion gain short at the slow corner
 ----------------------------------------
 
-``signoff sim signoff/upconverter.toml gain_2g --corner slow`` gives 4.7 dB against
-the 8 dB limit, while typical gives 9.4 dB. At slow (1.08 V, -40 C) Vtn + |Vtp| of the
-0.2 um inverters takes almost the whole supply, each inverter draws about a fifth of
-its typical current, and the summing node is limited by gm over its capacitance. In
-``.ac``, the gain from the inverter gates to the summing node at 2 GHz is 16 dB at
-typical and 11 dB at slow. Wider inverters do not help, because their Miller input
-capacitance loads the mixer network by as much as their gm adds (80/120 um was the
-best of 60/96 to 200/320 um), and longer channels add more capacitance than current.
-The row stays open. Candidates for the next pass are a forward bias of the pre-PA
-n-well at slow and a lower PA-gate load on the summing node.
+``signoff run signoff/upconverter.toml`` gives 5.45 dB at slow against the 8 dB limit,
+while typical gives 9.40 dB. At slow (1.08 V, -40 C) Vtn + |Vtp| of the inverters
+takes almost the whole supply, each inverter draws about a fifth of its typical
+current, and the summing node is limited by gm over its capacitance. In the
+held-switch ``.ac`` with 0.2 um inverters, the gain from the inverter gates to the
+summing node at 2 GHz was 16 dB at typical and 11 dB at slow. Wider inverters did not
+help, because their Miller input capacitance loads the mixer network by as much as
+their gm adds (80/120 um was the best of 60/96 to 200/320 um at 0.2 um). The review
+asks for Vtn + |Vtp| under about 0.85 V at slow, which 0.2 um misses (0.89 V), so the
+NMOS went to 0.3 um, where its threshold falls most, and the wider PMOS stayed at
+0.2 um (0.85 V in all). That split also gave 0.8 dB more at slow in ``.ac`` than 0.3 um
+on both, and 3 nH series inductors to the PA gates, resonant near 5 GHz, recovered the
+5 GHz end. Before these two changes the same run gave 4.53 dB at slow. The row stays
+open. Candidates for the next pass are a forward bias of the pre-PA n-well at slow
+and a lower PA-gate load on the summing node.
 
 Sequencer flops unknown after reset
 -----------------------------------
@@ -55,8 +63,9 @@ Synthesized clock gate draws current while idle
 -----------------------------------------------
 
 The OR-type clock gate maps in Yosys with ABC to ``sg13g2_nand2b_1`` with clk on its
-inverted input. That cell's inner inverter toggles with clk while the gate is closed,
-so the synthesized sequencer drew 0.52 uA at fast (1.32 V, 85 C) with clk running,
-over its 0.5 uA share, where ``sg13g2_or2_1`` in its place draws 0.24 uA, all leakage.
+inverted input. That cell's inner inverter toggles with clk while the gate is closed.
+In a scratch ngspice run of the mapped netlist as kit-cell transistors, with clk
+running and enable low, the sequencer drew 0.52 uA at fast (1.32 V, 85 C), over its
+0.5 uA share, and 0.24 uA, all leakage, with ``sg13g2_or2_1`` put in by hand.
 The gate must be mapped to ``sg13g2_or2_1`` by hand in the flow. This is open until the
 flow lands.

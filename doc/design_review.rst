@@ -46,8 +46,8 @@ Where a fix still waits for a later part, the open item is listed in
      - The pre-PA summing node and the mixer network are slower than planned, and
        delta_5g reaches -7 to -8 dB at slow.
      - high
-     - Series inductors of 2 nH between pre-PA and PA (resonant with the PA gate near
-       5.6 GHz), mixer series inductors of 2 nH, coupling capacitors of 7.35 pF (over 8
+     - Series inductors of 3 nH between pre-PA and PA, resonant with the PA gates near
+       5 GHz, mixer series inductors of 2 nH, and coupling capacitors of 7.35 pF (over 8
        times the inverter input with Miller). We also lowered the feedback resistor from
        10 kohm to 1 kohm, because with 10 kohm the gain at 0.1 GHz stood 10 to 14 dB
        above the gain at 2 GHz.
@@ -56,8 +56,10 @@ Where a fix still waits for a later part, the open item is listed in
      - Sideband budget: with 2.7 % and 1.4 degrees of sigma, the worst of 30 samples
        exceeds -28 dBc with probability 0.22.
      - medium
-     - I and Q paths are identical and the budget is 2.3 % and 1.2 degrees combined.
-       The nominal image is recorded in the datasheet as the systematic part.
+     - No circuit change. The I and Q paths are identical in every block, and the LO
+       buffers were sized for delay matching (about 0.3 ps of I and Q skew in a 30-seed scratch
+       mismatch run of the buffer, against 1.7 ps). The nominal image is to be recorded in the datasheet as
+       the systematic part.
      - ``sideband``, 30 fixed-seed samples at typical.
    * - 6
      - A series power-down switch in the PA current path needs over 300 um to keep the

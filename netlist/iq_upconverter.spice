@@ -26,9 +26,9 @@ XLmix_qn mix_qn pre_qn vss inductor l_nh=2
 * pre-PA, on with the bias
 Xpre vdd vss bias_en pre_ip pre_in pre_qp pre_qn sum_p sum_n pre_pa
 
-* PA input series peaking, splits the PA gates off the summing node
-XLpa_p sum_p pa_ip vss inductor l_nh=2
-XLpa_n sum_n pa_in vss inductor l_nh=2
+* PA input series peaking, resonant with the PA gates near 5 GHz
+XLpa_p sum_p pa_ip vss inductor l_nh=3
+XLpa_n sum_n pa_in vss inductor l_nh=3
 
 * PA driver
 Xpa vdd vss pa_en ib_pa pa_ip pa_in out_p out_n pk_pa_p pk_pa_n pa_driver

@@ -30,8 +30,10 @@ XR gate out vss rppd w=0.5u l=1.9u b=0
 .ends feedback_network
 
 .subckt inverter_core gate out vdd vss en
-* L of 0.2 um: best gm per farad at slow and cold, where Vtn + |Vtp| nearly eats the supply
-XN out gate src vss sg13_lv_nmos w=80u l=0.2u ng=8
+* Vtn + |Vtp| is 0.85 V at slow and -40 C with these lengths (0.89 V with both at 0.2 um).
+* The NMOS takes the longer channel, where its threshold falls most, and the wider
+* PMOS the shorter one, where its capacitance costs most.
+XN out gate src vss sg13_lv_nmos w=80u l=0.3u ng=8
 XP out gate vdd vdd sg13_lv_pmos w=120u l=0.2u ng=12
 
 * footer, 20 ohm at slow where the current is least

@@ -1,4 +1,4 @@
-* Unwanted sideband and LO feedthrough at 2 GHz LO, one mismatch sample a run
+* Wanted sideband, image and LO feedthrough at 2 GHz LO, 200 MHz baseband, small signal
 .include bench/fixture.spice
 .include netlist/iq_upconverter.spice
 .option num_threads=1 method=gear reltol=1e-4
@@ -18,6 +18,6 @@ run
 let out = v(out_p) - v(out_n)
 set wr_singlescale
 set wr_vecnames
-wrdata sideband.txt out
+wrdata tones_2g.txt out
 .endc
 .end
