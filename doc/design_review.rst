@@ -88,7 +88,9 @@ Where a fix still waits for a later part, the open item is listed in
        while clk is high makes no edge, and the first gated edge is a full clk edge.
        With enable 1 ns after a rising edge, pa_en now rises 59 ns after enable in
        every run, and settle_ns is taken from that run.
-     - ``transmit`` at every corner (``ready_ns`` = 119 ns shows the phase).
+     - ``transmit`` at every corner, whose ``wakeup_phase`` row holds enable to ready
+       between 118 and 121 ns; the planted fault ``and_clock_gate`` puts the AND gate
+       back and must fail that row.
    * - 9
      - With an AND clock gate, busy falls just after the last rising edge of a shutdown
        and cuts that pulse to the loop delay, and a glitch on busy adds an edge.

@@ -30,13 +30,14 @@ All figures are from schematic transistors (no layout is drawn yet), from one ru
 | power-down current (uA), analog blocks only | at most 5 | | | 1.38 | met |
 | active power, 5 GHz LO (mW) | at most 64 | 50.2 | | | met |
 | whole chain with the sequencer, gain at 1 GHz LO (dB) | at least 8 | 12.2 | 9.29 | 11.5 | met |
+| enable to ready, enable 1 ns after a rising clk edge (ns) | 118 to 121 | 119.1 | 119.2 | 119.1 | met (own row) |
 | pre-PA loop phase margin (degrees) | at least 45 | 116.5 | 114.7 | 116.3 | met |
 | pre-PA start-up from either rail (ns) | at most 150 | 13.5 | 16.5 | 11.3 | met |
 | LO feedthrough, worst of 30 samples (dBc), stretch | at most -35 | -22.0 | | | open |
 | gain at 6 GHz less gain at 2 GHz (dB), stretch | -6 to 6 | -1.93 | -3.20 | -1.82 | met |
 | model agreement, sequencer bench, reset test and flow | | | | | not built |
 
-The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The gain and flatness rows are held on the extracted core once it is drawn; until then they are met or missed on the schematic. In the power-down run the sequencer is d_cosim on a supply of its own, so that figure leaves out the sequencer's own leakage. The sequencer's wake-up times in the same runs are 119.1 to 119.2 ns from enable to ready.
+The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The gain and flatness rows are held on the extracted core once it is drawn; until then they are met or missed on the schematic. In the power-down run the sequencer is d_cosim on a supply of its own, so that figure leaves out the sequencer's own leakage. The enable-to-ready row is the project's own. It guards the clock gate's phase, and the planted fault `and_clock_gate` (an AND-type gate) must fail it.
 
 Rows marked open stand in `signoff/pending` with their reason.
 
