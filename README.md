@@ -17,7 +17,7 @@ The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They d
 
 ## Results
 
-All figures are from schematic transistors (no layout is drawn yet), from one run of `signoff run signoff/upconverter.toml` at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). The LO buffers, the sequencer and every inductor are in every chain run.
+All figures are from schematic transistors (no layout is drawn yet), from one run of `signoff run signoff/upconverter.toml` at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). The LO buffers and every inductor are in every chain run, and the sequencer is in the transmit and power-down runs.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
