@@ -86,9 +86,8 @@ def probed_steps(tmp_path, levels, lowest):
         amplitude = point * db_to_ratio(level)
         out = limited(time, F_LO, F_BB, amplitude, GAIN, SATURATION)
         vds = 0.5 - (0.5 - dip) * np.exp(-((time - time[-1] + 1 / F_BB) * F_BB * 20) ** 2)
-        path = tmp_path / f"probed_{number}.txt"
-        np.savetxt(path, np.column_stack([time, out, vds, vds + 0.1]), fmt="%.8e",
-                   header="time out vds vdsat", comments="")
+        path = write_record(tmp_path / f"probed_{number}.txt", time, out, vds, vds + 0.1,
+                            names=("time", "out", "vds", "vdsat"))
         result.append((amplitude, path))
     return result
 

@@ -41,8 +41,8 @@ def rising(time, start, tau):
     return np.where(time < start, 0.0, 1 - np.exp(-np.clip(time - start, 0, None) / tau))
 
 
-def write_record(path, time, out, names=("time", "out")):
-    np.savetxt(path, np.column_stack([time, out]), fmt="%.8e",
+def write_record(path, time, *signals, names=("time", "out")):
+    np.savetxt(path, np.column_stack([time, *signals]), fmt="%.8e",
                header=" ".join(names), comments="")
     return path
 
