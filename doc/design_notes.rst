@@ -69,3 +69,24 @@ running and enable low, the sequencer drew 0.52 uA at fast (1.32 V, 85 C), over 
 0.5 uA share, and 0.24 uA, all leakage, with ``sg13g2_or2_1`` put in by hand.
 The gate must be mapped to ``sg13g2_or2_1`` by hand in the flow. This is open until the
 flow lands.
+
+PA gate bias slow to settle after pa_en
+---------------------------------------
+
+With 5.4 pF coupling capacitors, a scratch run of the bias tree into the PA driver
+took 117 to 129 ns for the PA gates to come within 1 % after enable, against the
+50 ns the wake-up budget allows. In power-down the gates are grounded, and on
+enable the 200 uA from the bias tree has to charge both coupling capacitors
+through the 2.5 kohm resistors, so the charge is current-limited. The capacitors
+are now 3.75 pF, still over 10 times the gate, and ``transmit`` settles in 99 to
+113 ns from enable at the three corners.
+
+LO buffer low level too high at fast
+------------------------------------
+
+With the planned 130 ohm loads, a scratch run of the LO buffer at fast gave a low
+level of 0.57 to 0.59 V, above the 0.55 V that keeps a mixer switch nearly off.
+The LO inputs are DC-coupled with only 0.4 V of swing, so the off side of the pair
+still carries 10 to 20 % of the tail at fast. The loads are now 150 ohm, which gives
+0.536 V at fast, and the tail ratio is 68 instead of 60 because the tail has only
+about 0.27 V across it at typical.
