@@ -23,7 +23,10 @@ Xdut vdd 0 bb_ip bb_in bb_qp bb_qn lo_ip lo_in lo_qp lo_qn iref enable enable en
 Xload out_p out_n output_load
 
 * inverter gates and outputs start at one rail, overriding the power-down state
-.ic v(xdut.xpre.gate_ip)={rail_fraction*vdd} v(xdut.xpre.gate_in)={rail_fraction*vdd} v(xdut.xpre.gate_qp)={rail_fraction*vdd} v(xdut.xpre.gate_qn)={rail_fraction*vdd}
+.ic v(xdut.xcore.gate_ip)={rail_fraction*vdd} v(xdut.xcore.gate_in)={rail_fraction*vdd}
++ v(xdut.xcore.gate_qp)={rail_fraction*vdd} v(xdut.xcore.gate_qn)={rail_fraction*vdd}
++ v(xdut.xcore.gatep_ip)={rail_fraction*vdd} v(xdut.xcore.gatep_in)={rail_fraction*vdd}
++ v(xdut.xcore.gatep_qp)={rail_fraction*vdd} v(xdut.xcore.gatep_qn)={rail_fraction*vdd}
 + v(xdut.sum_p)={rail_fraction*vdd} v(xdut.sum_n)={rail_fraction*vdd}
 
 .control

@@ -1,5 +1,5 @@
 * Bias tree, iref mirrored to the LO buffer and PA driver diodes
-.subckt bias_tree vdd vss iref en ib_loi ib_loq ib_pa
+.subckt bias_tree vdd vss iref en ib_loi ib_loq ib_pa ib_pre
 
 * enable
 XMinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static load
@@ -20,6 +20,13 @@ XMn1s n1s en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; third device of the stack
 XMn2a n2m iref n2s vss sg13_lv_nmos w=2u l=2u ng=1 ; same as reference
 XMn2b pbias iref n2m vss sg13_lv_nmos w=8u l=0.5u ng=1 ; same as reference
 XMn2s n2s en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; third device of the stack
+
+* sink for the pre-PA PMOS diode, nine units, 450 uA
+* The current pulls the four PMOS gates down from vdd on enable, so it sets
+* how fast the pre-PA wakes up.
+XMn3a n3m iref n3s vss sg13_lv_nmos w=18u l=2u ng=9 ; nine reference units
+XMn3b ib_pre iref n3m vss sg13_lv_nmos w=72u l=0.5u ng=9 ; nine reference units
+XMn3s n3s en vss vss sg13_lv_nmos w=36u l=0.13u ng=9 ; nine reference units
 
 * PMOS diode, 100 uA
 * PMOS units are self-cascodes too. They are sized for 0.23 V across an output
@@ -49,4 +56,5 @@ Cwpb pbias vss 10f
 Cwloi ib_loi vss 15f
 Cwloq ib_loq vss 15f
 Cwpa ib_pa vss 20f
+Cwpre ib_pre vss 20f
 .ends bias_tree

@@ -14,15 +14,17 @@ XIp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XCp in_p gate_p cap_cmim w=50u l=50u
 XRp ib gate_p vss rppd w=0.5u l=4.8u b=0
 * 150 um at 10 mA, about 70 uA/um
+* The cascode is twice as wide, so its lower Vgs leaves the bottom device
+* saturated at slow and cold.
 XM1p mid_p gate_p vss vss sg13_lv_nmos w=150u l=0.13u ng=15
-XM2p out_p en mid_p vss sg13_lv_nmos w=150u l=0.13u ng=15
+XM2p out_p en mid_p vss sg13_lv_nmos w=300u l=0.13u ng=30
 XLp out_p pk_p vss rppd w=10u l=1.4u b=0
 
 * negative side
 XCn in_n gate_n cap_cmim w=50u l=50u
 XRn ib gate_n vss rppd w=0.5u l=4.8u b=0
 XM1n mid_n gate_n vss vss sg13_lv_nmos w=150u l=0.13u ng=15
-XM2n out_n en mid_n vss sg13_lv_nmos w=150u l=0.13u ng=15
+XM2n out_n en mid_n vss sg13_lv_nmos w=300u l=0.13u ng=30
 XLn out_n pk_n vss rppd w=10u l=1.4u b=0
 
 * cascode gate decoupling

@@ -113,3 +113,54 @@ def test_probe_of_missing_column_fails(tmp_path):
     for amplitude, path in steps(tmp_path, [-20, -10, -0.5, 2]):
         arguments += ["--step", f"{amplitude!r}:{path}"]
     assert main(arguments) == 1
+
+
+def headroom_steps(tmp_path, margins):
+    """Records whose vds sits margins[k] above vdsat on average, with a ripple."""
+    point, _ = known_point()
+    time = time_points(2 / F_BB, 3 * (F_LO + F_BB))
+    result = []
+    for number, (level, margin) in enumerate(zip([-20, -10, -0.5, 2], margins)):
+        amplitude = point * db_to_ratio(level)
+        out = limited(time, F_LO, F_BB, amplitude, GAIN, SATURATION)
+        vdsat = 0.25 + 0.02 * np.cos(2 * np.pi * F_BB * time)
+        vds = vdsat + margin + 0.05 * np.sin(2 * np.pi * F_LO * time)
+        path = write_record(tmp_path / f"headroom_{number}.txt", time, out, vds, vdsat,
+                            names=("time", "out", "vds", "vdsat"))
+        result.append((amplitude, path))
+    return result
+
+
+def headroom_arguments(steps):
+    arguments = ["compression", "--f-lo", "2e9", "--f-bb", "200e6", "--headroom", "vds:vdsat"]
+    for amplitude, path in steps:
+        arguments += ["--step", f"{amplitude!r}:{path}"]
+    return arguments
+
+
+def test_headroom_from_the_smallest_step(tmp_path, capsys):
+    # shuffled, so the smallest step is not the first given
+    steps = headroom_steps(tmp_path, [0.060, 0.030, 0.010, -0.020])
+    assert main(headroom_arguments([steps[2], steps[0], steps[3], steps[1]])) == 0
+    result = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(result["headroom_mv"]) == pytest.approx(60, abs=1)
+
+
+def test_headroom_sign(tmp_path, capsys):
+    steps = headroom_steps(tmp_path, [-0.060, 0.030, 0.010, -0.020])
+    assert main(headroom_arguments(steps)) == 0
+    result = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(result["headroom_mv"]) == pytest.approx(-60, abs=1)
+
+
+def test_headroom_of_missing_column_fails(tmp_path):
+    arguments = ["compression", "--f-lo", "2e9", "--f-bb", "200e6", "--headroom", "vds:vdsat"]
+    for amplitude, path in steps(tmp_path, [-20, -10, -0.5, 2]):
+        arguments += ["--step", f"{amplitude!r}:{path}"]
+    assert main(arguments) == 1
+
+
+def test_headroom_needs_two_names():
+    with pytest.raises(SystemExit):
+        main(["compression", "--f-lo", "2e9", "--f-bb", "200e6", "--headroom", "vds",
+              "--step", "0.1:x.txt", "--step", "0.2:y.txt", "--step", "0.3:z.txt"])

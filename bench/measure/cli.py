@@ -51,6 +51,14 @@ def named_point(text):
     return (name, *run_point(rest))
 
 
+def column_pair(text):
+    """HIGH:LOW"""
+    high, colon, low = text.partition(":")
+    if not colon or not NAME.match(high) or not NAME.match(low):
+        raise argparse.ArgumentTypeError(f"expected HIGH:LOW column names, got {text!r}")
+    return high, low
+
+
 def step(text):
     """AMPLITUDE:FILE"""
     amplitude, colon, path = text.partition(":")
@@ -79,7 +87,8 @@ def run_flatness(options):
 
 def run_compression(options):
     steps = [(amplitude, read_record(path, options.signal)) for amplitude, path in options.step]
-    return compression(steps, options.f_lo, options.f_bb, options.periods, options.probe)
+    return compression(steps, options.f_lo, options.f_bb, options.periods, options.probe,
+                       options.headroom)
 
 
 def run_envelope(options):
@@ -124,6 +133,8 @@ def build_parser():
                      metavar="AMPLITUDE:FILE")
     sub.add_argument("--probe", action="append", default=[], metavar="COLUMN",
                      help="column reported at the 1 dB point (log only)")
+    sub.add_argument("--headroom", type=column_pair, metavar="HIGH:LOW",
+                     help="mean of HIGH less LOW at the smallest step, printed in mV")
 
     sub = command("envelope", run_envelope, "settling of the wanted sideband after enable")
     sub.add_argument("--record", required=True)

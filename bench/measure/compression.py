@@ -23,11 +23,27 @@ def probe_at_minimum(record, probes, f_bb, periods):
     return np.array([record.columns[name][lowest] for name in probes])
 
 
-def compression(steps, f_lo, f_bb, periods, probes=()):
+def mean_difference(record, high, low, f_bb, periods):
+    """Time average of column high less column low over the last periods."""
+    for name in (high, low):
+        if name not in record.columns:
+            raise MeasurementError(f"{record.path}: no column {name!r}")
+    stop = record.time[-1]
+    start = stop - periods / f_bb
+    record.require(start, stop)
+    inside = record.time >= start
+    time = record.time[inside]
+    difference = record.columns[high][inside] - record.columns[low][inside]
+    return np.trapezoid(difference, time) / (time[-1] - time[0])
+
+
+def compression(steps, f_lo, f_bb, periods, probes=(), headroom=None):
     """steps holds (input amplitude in V, record), in any order.
 
     probes name record columns that are reported at the 1 dB point, read where the
-    first of them is lowest, for example a device's Vds and its Vdsat.
+    first of them is lowest, for example a device's Vds and its Vdsat. headroom names
+    two columns, such as that Vds and Vdsat, whose difference is averaged over the
+    smallest step, which is the operating point.
     """
     steps = sorted(steps, key=lambda step: step[0])
     amplitudes = [amplitude for amplitude, _ in steps]
@@ -68,4 +84,9 @@ def compression(steps, f_lo, f_bb, periods, probes=()):
         at_point = below + fraction * (above - below)
         readings = ", ".join(f"{name} {value:.3f}" for name, value in zip(probes, at_point))
         print(f"at the 1 dB point: {readings}", file=sys.stderr)
-    return [("op1db_dbm", op1db), ("gain_ss_db", gain_ss)]
+    figures = [("op1db_dbm", op1db), ("gain_ss_db", gain_ss)]
+    if headroom:
+        high, low = headroom
+        margin = mean_difference(steps[0][1], high, low, f_bb, periods)
+        figures.append(("headroom_mv", 1000 * margin))
+    return figures
