@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. Every figure
-is from schematic transistors. The held-switch ``.ac`` runs named below were scratch
+is from schematic transistors unless it says extracted. The held-switch ``.ac`` runs named below were scratch
 decks of the mixer (switches held on), its series inductors, the pre-PA and the PA
 driver, driven in phase on I and Q so that the summing node sees the upper sideband,
 and are not kept in the repository.
@@ -23,21 +23,83 @@ is now low.
 Conversion gain short at the slow corner
 ----------------------------------------
 
-``signoff run signoff/upconverter.toml`` gives 5.45 dB at slow against the 8 dB limit,
-while typical gives 9.40 dB. At slow (1.08 V, -40 C) Vtn + |Vtp| of the inverters
+The first cut gave 5.45 dB at slow against the 8 dB limit (``signoff run``, schematic),
+while typical gave 9.40 dB. At slow (1.08 V, -40 C) Vtn + |Vtp| of the inverters
 takes almost the whole supply, each inverter draws about a fifth of its typical
 current, and the summing node is limited by gm over its capacitance. In the
 held-switch ``.ac`` with 0.2 um inverters, the gain from the inverter gates to the
 summing node at 2 GHz was 16 dB at typical and 11 dB at slow. Wider inverters did not
 help, because their Miller input capacitance loads the mixer network by as much as
-their gm adds (80/120 um was the best of 60/96 to 200/320 um at 0.2 um). The review
-asks for Vtn + |Vtp| under about 0.85 V at slow, which 0.2 um misses (0.89 V), so the
-NMOS went to 0.3 um, where its threshold falls most, and the wider PMOS stayed at
-0.2 um (0.85 V in all). That split also gave 0.8 dB more at slow in ``.ac`` than 0.3 um
-on both, and 3 nH series inductors to the PA gates, resonant near 5 GHz, recovered the
-5 GHz end. Before these two changes the same run gave 4.53 dB at slow. The row stays
-open. Candidates for the next pass are a forward bias of the pre-PA n-well at slow
-and a lower PA-gate load on the summing node.
+their gm adds (80/120 um was the best of 60/96 to 200/320 um at 0.2 um). Moving the
+NMOS to 0.3 um, where its threshold falls most, and the PA input inductors to 3 nH
+took slow from 4.53 dB to 5.45 dB, still short.
+
+The fix splits each inverter's gates. The NMOS gate stays self-biased through the
+feedback resistor, and the PMOS gate is AC-coupled from the same input and biased
+from a PMOS diode fed by the bias tree, so the inverter current is set by the mirror
+and no longer by the threshold stack. The attempts below are scratch runs of the
+``gain_2g`` deck (2 GHz LO, 200 MHz baseband, 10 mV) at tt, slow and fast, on
+schematic transistors. The decks are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Attempt
+     - tt (dB)
+     - slow (dB)
+     - fast (dB)
+   * - 1: split gates, 2 mA a inverter, first-cut sizes and 1 kohm feedback
+     - 9.36
+     - 8.41
+     - 8.17
+   * - 2: the same at 3 mA and at 4 mA
+     - 9.88, 9.90
+     - 8.51, 7.88
+     - 8.87, 9.14
+   * - 3: longer channels at 3 mA (NMOS 0.5 um, PMOS 0.35 um, same W/L)
+     - 7.02
+     - 5.82
+     - 5.96
+   * - 4: shorter channels at 3 mA (NMOS 53/0.2 um, PMOS 78/0.13 um)
+     - 10.76
+     - 9.26
+     - 9.85
+   * - 5: attempt 4 with 1.5 kohm and with 2 kohm feedback
+     - 11.65, 12.07
+     - 10.09, 10.47
+     - 10.80, 11.26
+   * - 6: attempt 5 at 2 kohm without the footer switch
+     - 12.97
+     - 11.67
+     - 12.07
+   * - 7: attempt 6 with the PA cascode widened from 150 to 300 um
+     - 13.33
+     - 12.50
+     - 12.31
+
+More current stopped paying beyond 3 mA (attempt 2), because the summing node is
+limited by its capacitance and not by gm. Longer channels lost on the same count.
+Once the current no longer depends on the thresholds, the feedback resistor can be
+raised, and at 2 kohm the gain at 0.1 GHz stays within 2 dB of the 2 GHz gain at every
+corner. The footer switch cost its source degeneration, and power-down is now done
+at the gates. In the first cut the PA bottom device sat 10 mV above its Vdsat at
+slow, and the wider cascode moves that to 79 mV, so attempt 7 gains at every corner.
+Attempt 7, with the final device rounding, gives 13.54, 12.67 and 12.56 dB in
+``signoff sim`` on the schematic, and the extracted core gives 13.10, 12.14 and
+12.16 dB in ``signoff run signoff/tx_core.toml``.
+
+PMOS gate bias slow to wake
+---------------------------
+
+With a 150 uA diode and a 1.35 pF decoupling capacitor, ``startup`` gave 127 ns at
+slow, against the 150 ns limit and far from the 30 ns the wake-up budget wants for
+the pre-PA. In power-down the four PMOS gates sit at vdd, and on enable the diode
+current alone pulls their 2.4 pF coupling capacitors down by about 0.8 V, so the
+start is slew-limited. The bias tree now feeds the diode 450 uA (nine reference
+units), the diode is 12 um wide to keep the 3 mA per inverter, and the decoupling
+capacitor is 0.6 pF. ``startup`` gives 59 ns at slow, and ``transmit`` settles in
+115 ns at slow and 98 ns at fast.
 
 Sequencer flops unknown after reset
 -----------------------------------
