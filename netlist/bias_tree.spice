@@ -21,13 +21,6 @@ XMn2a n2m iref n2s vss sg13_lv_nmos w=2u l=2u ng=1 ; same as reference
 XMn2b pbias iref n2m vss sg13_lv_nmos w=8u l=0.5u ng=1 ; same as reference
 XMn2s n2s en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; third device of the stack
 
-* sink for the pre-PA PMOS diode, nine units, 450 uA
-* The current pulls the four PMOS gates down from vdd on enable, so it sets
-* how fast the pre-PA wakes up.
-XMn3a n3m iref n3s vss sg13_lv_nmos w=18u l=2u ng=9 ; nine reference units
-XMn3b ib_pre iref n3m vss sg13_lv_nmos w=72u l=0.5u ng=9 ; nine reference units
-XMn3s n3s en vss vss sg13_lv_nmos w=36u l=0.13u ng=9 ; nine reference units
-
 * PMOS diode, 100 uA
 * PMOS units are self-cascodes too. They are sized for 0.23 V across an output
 * at slow (0.85 V out of 1.08 V), and kept small enough for the gate line to
@@ -44,6 +37,15 @@ XMp3a p3m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
 XMp3b ib_pa pbias p3m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
 XMp4a p4m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
 XMp4b ib_pa pbias p4m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
+
+* pre-PA sink, 450 uA, through a mirror of its own
+* The pre-PA diode leaves its sink as little as 0.28 V at slow, too little for a
+* self-cascode unit, so one PMOS unit feeds long, wide NMOS of low overdrive.
+XMp5a p5m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
+XMp5b nd pbias p5m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
+XMnd nd nd vss vss sg13_lv_nmos w=20u l=1u ng=2 ; two units of 50 uA
+XMns ib_pre nd vss vss sg13_lv_nmos w=90u l=1u ng=9 ; nine units
+XMnp nd enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds the mirror gate
 
 * power-down
 XMpu pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; lifts PMOS gates
