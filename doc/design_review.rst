@@ -73,11 +73,13 @@ Where a fix still waits for a later part, the open item is listed in
        reverse. No run would see both layouts and the routes between them, and two
        losses of 0.6 dB each would both pass alone.
      - high
-     - Not built yet. The core is to be drawn as one cell holding the mixer, the pre-PA
-       and their I and Q routes, with pins for the inductors, and ``gain_2g`` and
-       ``flatness`` run on its extracted netlist at every corner in one analog
-       configuration.
-     - Listed in ``signoff/pending`` until the core is drawn.
+     - The mixer and the pre-PA are drawn as one cell, tx_core, with their I and Q
+       routes and pins for the inductors, and the top instantiates it. Its own analog
+       configuration holds DRC, LVS and the gain on the extraction, and every chain
+       bench of the main configuration simulates the same extraction.
+     - ``signoff run signoff/tx_core.toml`` (DRC, LVS, ``gain_2g`` at every corner) and
+       every chain bench of ``signoff/upconverter.toml``; the planted layout fault
+       ``en_via_left_out`` must fail LVS.
    * - 8
      - With an AND clock gate, enable rising 1 ns after a rising clk edge opens the gate
        while clk is high and makes a gated edge at once. Zero-delay RTL then samples
@@ -101,3 +103,106 @@ Where a fix still waits for a later part, the open item is listed in
        flops, so the clock runs until the synchronizer is empty. The clock-gating check
        must stay enabled in timing.
      - Sequencer bench and flow, listed in ``signoff/pending`` until they land.
+
+Review of the revised plan
+--------------------------
+
+After the first cut was measured, a fresh review of the revised plan worked its gain
+section through by hand. Its findings set the levers used in the redesign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - Doubling the PA bottom width adds 3.9 dB at 0.1 GHz but 0.4 dB at 2 GHz at
+       slow, because the pre-PA drives the PA gate as a current, and moves the 0.1 GHz
+       flatness to about 8 dB.
+     - high
+     - The PA bottom devices keep their width. The gain comes from the pre-PA node
+       (split gates with mirror-set current, 2 kohm feedback, no footer), and the
+       cascode is widened instead, which loads no node that the pre-PA drives.
+     - ``gain_2g`` and ``flatness`` at every corner, and the crossings run.
+   * - 11
+     - A PMOS bleed in the PA gives about 1 dB, not 3 dB, because a device that carries
+       7 mA with room for the swing has an output resistance near 100 ohm.
+     - high
+     - No bleed is used.
+     - ``gain_2g`` at every corner.
+   * - 12
+     - With two thirds of the PA current bled, the output's DC level rests on the
+       difference of two mirrored currents, and the 1 dB point at slow falls to about
+       -4.5 dBm.
+     - high
+     - No bleed is used, so no common-mode loop is needed.
+     - ``compression`` at every corner.
+   * - 13
+     - Doubling the PA coupling capacitor with the same bias resistor doubles its time
+       constant, and the slow envelope would settle near 165 ns.
+     - medium
+     - The PA coupling capacitors keep their 3.75 pF.
+     - ``transmit`` at every corner.
+   * - 14
+     - Rows held on the schematic (compression, sideband) run on the extracted core
+       once it has its layout key.
+     - medium
+     - That is the stricter case. Their figures say that the core is extracted.
+     - The source named beside each figure in the README.
+
+Review of the split-gate pre-PA
+-------------------------------
+
+The redesign split each pre-PA inverter's gates, fed the PMOS gates from a diode on a
+new bias tree output, removed the footer switch and widened the PA cascode. A fresh
+reviewer read only the specification and the changed netlists with their measured
+figures, and worked cases through by hand. It found three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - The pre-PA diode's sink sits one PMOS Vsg below vdd, 0.28 V at slow. Its
+       self-cascode units need about 0.45 V, so the sink leaves saturation and gives
+       5 to 15 % less than 450 uA. A scratch operating-point run confirmed it (38 mV
+       across the top device against a Vdsat of 182 mV, 405 uA).
+     - medium
+     - The sink is now a mirror of its own. One PMOS unit feeds two NMOS units of
+       20/1 um, mirrored to nine, whose Vdsat is 150 mV at slow. The same scratch run
+       gives 274 mV across the sink and 414, 470 and 516 uA at slow, typical and fast.
+     - ``gain_2g`` and ``startup`` at every corner; the bias tree's block bench in the
+       crossings run.
+   * - 16
+     - The diode runs at Vsd = Vsg, while an inverter PMOS runs at vdd less the NMOS
+       Vgs, so the 3 mA copy holds only near typical. With finding 15 each inverter
+       carries about 2.2 mA at slow and 3.4 mA at fast.
+     - low
+     - None in the circuit. The scratch operating-point run gives 2.27, 2.91 and 3.50 mA
+       at slow, typical and fast, and every gain row holds with that spread. The
+       currents are recorded for the model's pre-PA parameters.
+     - ``gain_2g`` at every corner; the pre-PA block bench in the crossings run prints
+       the inverter current.
+   * - 17
+     - Nine more reference units on iref raise its gate load from about 0.37 pF to
+       1.5 pF, so the bias tree settles in about 45 ns instead of 12 ns at slow.
+     - low
+     - Removed with finding 15, because the nine units now hang off their own mirror.
+     - ``transmit`` (envelope within 150 ns) and ``startup`` at every corner.
+
+The reviewer also worked through, and found no fault in, the pre-PA loop's stability
+with the inductors, start-up from either rail, the sideband under mismatch (the
+shared diode moves I and Q together), power-down leakage without the footer, power at
+typical, and compression at slow MOS with best-case passives. It noted that the iref
+pin sits near 0.8 V (0.81 V in the scratch run at slow), so a reference source on a
+1.08 V supply has under 0.3 V of compliance, and the datasheet must state that.
+
