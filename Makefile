@@ -41,3 +41,8 @@ typical: rtl
 
 clean:
 	rm -rf build
+
+# block benches and the chain's gain and compression at the crossings, run once, outside CI
+.PHONY: crossings
+crossings:
+	$(PYTHON) bench/crossings.py
