@@ -27,7 +27,9 @@ CUTS = [("Via1", 0.19, 0.29, 0.05, 0.05), ("Via2", 0.19, 0.29, 0.05, 0.05), ("Vi
 RAIL = 7.0          # vdd and vss, 12 mA for the four inverters
 SUPPLY = 2.0        # one inverter's 3 mA
 SIGNAL = 1.0
-TRACK = 1.0         # mixer buses
+TRACK = 1.0         # baseband buses, and the slot of each track above the switch row
+OUTPUT_TRACK = 0.6  # mixer output buses
+LO_TRACK = 0.3      # LO buses and the vss tracks around them, narrow for the LO load
 PITCH = 2.0
 GAP = 0.6           # between wide wires of different nets
 
@@ -434,11 +436,15 @@ MIXER_ORDER = [("lo_ip", "bb_ip"), ("lo_qp", "bb_qn"), ("lo_in", "bb_in"), ("lo_
 BASEBAND = ["bb_ip", "bb_in", "bb_qp", "bb_qn"]
 LO = ["lo_ip", "lo_in", "lo_qp", "lo_qn"]
 MIX = ["mix_ip", "mix_qn", "mix_qp", "mix_in"]
+# tracks over the row, bottom to top, None for vss. Each LO pair lies between two vss tracks, so its
+# phases see mirrored surroundings and the I and Q pairs the same ones.
+UPPER = [None, "lo_ip", "lo_in", None, "lo_qp", "lo_qn", None] + MIX
 
 
 def mixer(draw, centre, y, top_edge_gap=2.0):
     """The switch row, I and Q interleaved between two dummies, with the baseband buses below it and
-    the LO and output buses above. Returns the pin places, the band's top and the vss track."""
+    the LO buses, between vss tracks, and the output buses above. Returns the pin places, the band's
+    top and the vss track."""
     devices = flatten("tx_core")
     switches = [find(devices, "sg13_lv_nmos", g=gate, d=drain) for gate, drain in MIXER_ORDER]
     dummy = (switches[0][0], switches[0][1], ["vss", "vss", "vss"])
@@ -457,8 +463,14 @@ def mixer(draw, centre, y, top_edge_gap=2.0):
         spines, (device,) = row(draw, x, row_y, [0.8, (model, parameters), 0.8])
         placed.append((device, spines, nodes))
     top = max(device.active.top for device, _, _ in placed)
-    lo = {net: (snap(top + 2.0 + PITCH * k), snap(top + 2.0 + PITCH * k + TRACK)) for k, net in enumerate(LO)}
-    mix = {net: (snap(top + 2.0 + PITCH * (k + 4)), snap(top + 2.0 + PITCH * (k + 4) + TRACK)) for k, net in enumerate(MIX)}
+    heights = []
+    for k, net in enumerate(UPPER):
+        inset = (TRACK - (OUTPUT_TRACK if net in MIX else LO_TRACK)) / 2
+        heights.append((snap(top + 2.0 + PITCH * k + inset), snap(top + 2.0 + PITCH * k + TRACK - inset)))
+    lo = {net: heights[k] for k, net in enumerate(UPPER) if net in LO}
+    mix = {net: heights[k] for k, net in enumerate(UPPER) if net in MIX}
+    shields = [heights[k] for k, net in enumerate(UPPER) if net is None]
+    lo_bottom, lo_top = shields[0][0], shields[-1][1]
     band_top = snap(max(high for _, high in mix.values()) + top_edge_gap)
 
     # substrate tie under the row
@@ -466,10 +478,15 @@ def mixer(draw, centre, y, top_edge_gap=2.0):
 
     # risers: I buses leave at the left end, Q buses at the right end, outputs in the middle
     risers = {}
-    span = (left - 1.0 - 4 * PITCH, left + len(devices) * pitch - 0.6 + 1.0 + 4 * PITCH)
-    for k, (i_net, q_net) in enumerate((("bb_ip", "bb_qp"), ("bb_in", "bb_qn"), ("lo_ip", "lo_qp"), ("lo_in", "lo_qn"))):
-        risers[i_net] = snap(span[0] + PITCH * k)
-        risers[q_net] = snap(span[1] - PITCH * k - SIGNAL)
+    span = (left - 1.0 - 5 * PITCH, left + len(devices) * pitch - 0.6 + 1.0 + 5 * PITCH)
+    shield_risers = []
+    outer = (("bb_ip", "bb_qp"), ("bb_in", "bb_qn"), (None, None), ("lo_ip", "lo_qp"), ("lo_in", "lo_qn"))
+    for k, (i_net, q_net) in enumerate(outer):
+        i_x, q_x = snap(span[0] + PITCH * k), snap(span[1] - PITCH * k - SIGNAL)
+        if i_net:
+            risers[i_net], risers[q_net] = i_x, q_x
+        else:
+            shield_risers += [i_x, q_x]
     for k, net in enumerate(MIX):
         risers[net] = snap(centre + (k - 2) * PITCH + 0.5)
     tracks = baseband | lo | mix
@@ -478,14 +495,30 @@ def mixer(draw, centre, y, top_edge_gap=2.0):
             draw.box("Metal4", left, low, left + len(devices) * pitch - 0.6, high)
         else:
             draw.box("Metal4", span[0], low, span[1], high)
-        draw.box("Metal5", risers[net], low, risers[net] + SIGNAL, band_top)
+        # LO risers all start under the first vss track, so both pairs run side by side for the same length
+        draw.box("Metal5", risers[net], lo_bottom if net in LO else low, risers[net] + SIGNAL, band_top)
         draw.via("Metal4", "Metal5", risers[net], low, risers[net] + SIGNAL, high)
 
-    # each switch to its buses
+    # vss tracks, and a vss riser between the baseband and LO risers at each end
+    for low, high in shields:
+        draw.box("Metal4", span[0], low, span[1], high)
+        for x in shield_risers:
+            draw.via("Metal4", "Metal5", x, low, x + SIGNAL, high)
+    for x in shield_risers:
+        draw.box("Metal5", x, lo_bottom, x + SIGNAL, band_top)
+
+    # each switch to its buses. Every gate riser runs up to the last vss track, so that each output spine
+    # sees the same length of both phases beside it. A vss stub left of each gate riser hides it from the
+    # output spine of the switch to the left; the dummies' stubs tie the vss tracks down.
     for device, (left_spine, right_spine), (drain, gate, source, *_) in placed:
+        stub = snap(left_spine[1] + 0.25)
+        draw.box("Metal3", stub, device.active.top + 0.3, stub + 0.4, lo_top)
+        for low, high in shields:
+            draw.via("Metal3", "Metal4", stub, low, stub + 0.4, high)
         if gate == "vss":
             draw.box("Metal3", left_spine[0], vss_track[0], left_spine[1], device.gate.top)
             draw.box("Metal3", right_spine[0], vss_track[0], right_spine[1], device.active.top)
+            draw.via("Metal2", "Metal3", stub, device.gate.bottom, stub + 0.4, device.gate.top)
             draw.box("Metal2", left_spine[0], device.gate.bottom, device.gate.right, device.gate.top)
             draw.via("Metal2", "Metal3", left_spine[0], device.gate.bottom, left_spine[1], device.gate.top)
             for spine in (left_spine, right_spine):
@@ -498,7 +531,7 @@ def mixer(draw, centre, y, top_edge_gap=2.0):
         draw.via("Metal3", "Metal4", right_spine[0], mix[source][0], right_spine[1], mix[source][1])
         centre_x = device.active.center().x
         draw.via("Metal2", "Metal3", centre_x - 0.4, device.gate.bottom, centre_x + 0.4, device.gate.top)
-        draw.box("Metal3", centre_x - 0.4, device.gate.bottom, centre_x + 0.4, lo[gate][1])
+        draw.box("Metal3", centre_x - 0.4, device.gate.bottom, centre_x + 0.4, lo_top)
         draw.via("Metal3", "Metal4", centre_x - 0.4, lo[gate][0], centre_x + 0.4, lo[gate][1])
 
     pins = {net: (risers[net] + SIGNAL / 2, band_top - 0.5) for net in tracks}
