@@ -24,7 +24,7 @@ FIGURES = {
                    "i_inverter_ma", "sum_level_v", "pre_gain_100m_db", "pre_gain_2g_db",
                    "pre_gain_5g_db", "i_pa_ma", "pa_headroom_mv", "pa_gain_2g_db"],
     "gain_2g": ["gain_db"],
-    "compression": ["op1db_dbm", "gain_ss_db"],
+    "compression": ["op1db_dbm", "gain_ss_db", "headroom_mv"],
 }
 
 LONG = ("compression", "gain_2g")
@@ -88,7 +88,8 @@ def log_path(corner, bench):
 
 def simulate(corner, bench):
     start = time.monotonic()
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+    folder = OUT / "runs" / f"{corner}.{bench}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     seconds = time.monotonic() - start
     log_path(corner, bench).write_text(
@@ -97,32 +98,17 @@ def simulate(corner, bench):
 
 
 def run_all(runs, jobs):
-    """Two runs of the same bench never overlap, because signoff empties a bench's folder
-    at the start of each run."""
+    """Each run has a folder of its own, so runs of one bench may overlap."""
     lock = threading.Lock()
     pending = list(runs)
-    busy = set()
-    wake = threading.Condition(lock)
 
     def worker():
         while True:
             with lock:
-                while True:
-                    ready = [run for run in pending if run[1] not in busy]
-                    if ready or not pending:
-                        break
-                    wake.wait()
                 if not pending:
                     return
-                corner, bench = ready[0]
-                pending.remove(ready[0])
-                busy.add(bench)
-            try:
-                simulate(corner, bench)
-            finally:
-                with lock:
-                    busy.discard(bench)
-                    wake.notify_all()
+                corner, bench = pending.pop(0)
+            simulate(corner, bench)
 
     threads = [threading.Thread(target=worker) for _ in range(jobs)]
     for thread in threads:
@@ -228,7 +214,7 @@ def write_tables(rows, corners, benches):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="simulations at once (default 2)")
+    parser.add_argument("--jobs", type=int, default=4, help="simulations at once (default 4)")
     parser.add_argument("--collect", action="store_true",
                         help="only rebuild the tables from the logs of the last run")
     parser.add_argument("--bench", action="append", choices=list(FIGURES),
