@@ -335,7 +335,8 @@ against 10.18 dB at 85 C). The PA driver's own 2 GHz gain falls by 1.5 dB at abo
 current, and the pre-PA's by 1.3 dB. Best-case
 passives take a further 0.7 dB from the PA at ss MOS and 85 C. The mirror holds the
 inverter current between 2.26 and 3.50 mA over all the runs, and the pre-PA's 2 GHz gain
-between 15.5 and 17.8 dB. The PA bottom device keeps at least 79 mV of Vds above Vdsat (``compression``, slow corner).
+between 15.5 and 17.8 dB. The PA bottom device keeps at least 79 mV of Vds above Vdsat
+(``compression`` at the slow corner).
 Because the hot end is where the gain is shortest, the project's configuration holds
 the conversion gain at 85 C at each of its corners as a row of its own
 (``conversion_gain_hot``).
