@@ -81,8 +81,8 @@ schematic transistors. The decks are not kept in the repository.
 More current stopped paying beyond 3 mA (attempt 2), because the summing node is
 limited by its capacitance and not by gm. Longer channels lost on the same count.
 Once the current no longer depends on the thresholds, the feedback resistor can be
-raised, and at 2 kohm the gain at 0.1 GHz stays within 2 dB of the 2 GHz gain at every
-corner. The footer switch cost its source degeneration, and power-down is now done
+raised, and at 2 kohm the gain at 0.1 GHz stays within 2.5 dB of the 2 GHz gain at every
+corner (2.43 dB at slow in ``make check``, core extracted). The footer switch cost its source degeneration, and power-down is now done
 at the gates. In the first cut the PA bottom device sat 10 mV above its Vdsat at
 slow, and the wider cascode moves that to 79 mV, so attempt 7 gains at every corner.
 Attempt 7, with the final device rounding, gives 13.54, 12.67 and 12.56 dB in
@@ -152,3 +152,48 @@ The LO inputs are DC-coupled with only 0.4 V of swing, so the off side of the pa
 still carries 10 to 20 % of the tail at fast. The loads are now 150 ohm, which gives
 0.536 V at fast, and the tail ratio is 68 instead of 60 because the tail has only
 about 0.27 V across it at typical.
+
+LO feedthrough from the first core layout
+-----------------------------------------
+
+With the first layout of the core, ``signoff sim signoff/upconverter.toml sideband
+--corner tt --samples 0`` gave -16.2 dBc of LO feedthrough without mismatch, against
+-57 dBc on the schematic. A double-balanced mixer cancels the LO only when each output
+sees the same capacitance to both phases of an LO pair. In the extraction the top LO
+bus (lo_qn) ran beside the first output bus (mix_ip) for 73 um at 1 um on Metal4, which
+gave 4.11 fF against 0.36 fF from lo_qn to mix_in, and two baseband risers ran beside LO
+risers on Metal5. A vss track now lies between the LO buses and the output buses, a vss
+riser between each baseband and LO riser, and the LO buses are ordered so that each
+pair sees the same surroundings. The worst imbalance within an LO pair is now 0.011 fF,
+and the same bench gives -62.4 dBc.
+
+LO feedthrough under mismatch
+-----------------------------
+
+The first cut gave -22.0 dBc worst of 30 samples against the -35 dBc stretch row, with
+-62 dBc without mismatch. Scratch runs of the ``sideband`` deck on the first cut's
+schematic (kit mismatch libraries, seeds 1 to 30, the drawn values of every device
+outside one block put back to nominal with ``alter`` before the transient) gave
+-21.8 dBc worst with mismatch in the mixer switches alone. Within the switches, the
+drawn channel length sets it (-21.9 dBc with only the length draws kept), far ahead of
+the threshold (-45.4 dBc), width (-56.9 dBc) and mobility (-58.3 dBc) draws. The kit
+draws one length error for each instance, so a switch of eight fingers written as one
+instance gets one draw, while the same switch as separate instances averages them.
+With each switch split into 16 instances the worst of 30 was -33.9 dBc, and mismatch
+in any other block alone then gave -61.6 dBc or better. With 64 instances it was
+-33.6 dBc, still set by the length draws (-35.8 dBc with only those kept, against
+-48 dBc for the threshold and width draws).
+
+The extraction writes every finger of the drawn core as a device of its own, so the
+chain runs see the averaged case. ``make check`` gives -33.1 dBc worst of 30 (8 of 30
+samples above -35 dBc) with the core extracted, and the sideband row -40.7 dBc. No
+change of the switches in these runs reached -35 dBc, so the stretch row stays open.
+
+Pre-PA sink leaking in power-down
+---------------------------------
+
+With the pre-PA sink on its own mirror, ``make check`` gave 3.97 uA in power-down at
+fast, against 1.92 uA before. The 90 um sink had its gate grounded but the whole 1.32 V
+across it at 85 C. A switch of 5 um a unit now stacks it when off, with a copy in its
+diode so that the mirror still matches, and ``powerdown`` gives 1.94 uA at fast.
+

@@ -43,8 +43,10 @@ XMp4b ib_pa pbias p4m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
 * self-cascode unit, so one PMOS unit feeds long, wide NMOS of low overdrive.
 XMp5a p5m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
 XMp5b nd pbias p5m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
-XMnd nd nd vss vss sg13_lv_nmos w=20u l=1u ng=2 ; two units of 50 uA
-XMns ib_pre nd vss vss sg13_lv_nmos w=90u l=1u ng=9 ; nine units
+XMnd nd nd ndsw vss sg13_lv_nmos w=20u l=1u ng=2 ; two units of 50 uA
+XMndsw ndsw en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; copy of the sink switch
+XMns ib_pre nd nsw vss sg13_lv_nmos w=90u l=1u ng=9 ; nine units
+XMnsw nsw en vss vss sg13_lv_nmos w=45u l=0.13u ng=9 ; stacks the off sink, 5 um a unit
 XMnp nd enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds the mirror gate
 
 * power-down
