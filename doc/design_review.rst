@@ -90,9 +90,11 @@ Where a fix still waits for a later part, the open item is listed in
        while clk is high makes no edge, and the first gated edge is a full clk edge.
        With enable 1 ns after a rising edge, pa_en now rises 59 ns after enable in
        every run, and settle_ns is taken from that run.
-     - ``transmit`` at every corner, whose ``wakeup_phase`` row holds enable to ready
+     - ``wakeup`` (the sequencer with its kit buffers and the same clock and enable as
+       ``transmit``) at every corner, whose ``wakeup_phase`` row holds enable to ready
        between 118 and 121 ns; the planted fault ``and_clock_gate`` puts the AND gate
-       back and must fail that row.
+       back and must fail that row. ``transmit`` takes its settle_ns from the same
+       sequence.
    * - 9
      - With an AND clock gate, busy falls just after the last rising edge of a shutdown
        and cuts that pulse to the loop delay, and a glitch on busy adds an edge.

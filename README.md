@@ -17,7 +17,7 @@ The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They d
 
 ## Results
 
-The figures below come from one run of `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer is in the transmit and power-down runs.
+The figures below come from one run of `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer is in the transmit, wake-up and power-down runs.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below come from one run of `make check` (`signoff run` on `signoff/t
 | gain at 6 GHz less gain at 2 GHz (dB), stretch | -6 to 6 | 0.55 | -1.01 | 1.13 | met |
 | model agreement, sequencer bench, reset test and flow | | | | | not built |
 
-`signoff/tx_core.toml` passes on its own (SIGNOFF PASS): the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Its planted fault `en_via_left_out` (a via left out of the layout) fails LVS, and the planted circuit fault `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row. The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. After that run the pre-PA sink in the bias tree got a switch that stacks it when off. That run had given 3.97 uA in power-down, and with the switch `signoff sim signoff/upconverter.toml powerdown --corner fast` gives the 1.94 uA in the table (core extracted). The switch leaves the sink's active current within 0.3 % (415.8 against 414.5 uA at slow, in the bias tree's block bench). In the power-down run the sequencer is d_cosim on a supply of its own, so that figure leaves out the sequencer's own leakage. The enable-to-ready row is the project's own. It guards the clock gate's phase, and the planted fault `and_clock_gate` (an AND-type gate) must fail it.
+`signoff/tx_core.toml` passes on its own (SIGNOFF PASS): the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Its planted fault `en_via_left_out` (a via left out of the layout) fails LVS, and the planted circuit fault `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row. The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. After that run the pre-PA sink in the bias tree got a switch that stacks it when off. That run had given 3.97 uA in power-down, and with the switch `signoff sim signoff/upconverter.toml powerdown --corner fast` gives the 1.94 uA in the table (core extracted). The switch leaves the sink's active current within 0.3 % (415.8 against 414.5 uA at slow, in the bias tree's block bench). In the power-down run the sequencer is d_cosim on a supply of its own, so that figure leaves out the sequencer's own leakage. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench), it guards the clock gate's phase, and the planted fault `and_clock_gate` (an AND-type gate) must fail it.
 
 The chain's gain and compression were also run once at the crossings of the specification's ranges (`make crossings`, see `doc/crossings.rst`). The gain holds at least 8 dB at every crossing, the lowest being 8.85 dB at ss MOS, 1.08 V and 85 C with best-case passives.
 
