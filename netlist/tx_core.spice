@@ -24,13 +24,13 @@ XAqp gate_qp gatep_qp sum_n vdd vss en enb inverter_core
 
 .subckt feedback_network in gate gatep out ib vss
 * NMOS side, self-biased through the feedback resistor
-* 3.75 pF is about 8 times the NMOS input with Miller.
+* 3.75 pF is large against the NMOS input with Miller.
 * 2 kohm sets the low-frequency gain near the 2 GHz gain at every corner.
 XC in gate cap_cmim w=50u l=50u
 XR gate out vss rppd w=0.5u l=3.8u b=0
 
 * PMOS side, biased from the diode
-* 3 kohm against 2.4 pF settles in about 35 ns and loads the input by under 5 %.
+* 3 kohm against 2.4 pF is a 7 ns time constant, and loads the input by under 5 %.
 XCp in gatep cap_cmim w=40u l=40u
 XRb ib gatep vss rppd w=0.5u l=5.7u b=0
 .ends feedback_network
@@ -61,8 +61,9 @@ XEn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XEp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * PMOS gate bias, 450 uA from the bias tree
-* The diode is 3:20 of an inverter PMOS, so each inverter carries 3 mA whatever the
-* thresholds do at 1.08 V. The capacitor keeps the four gate resistors from talking.
+* The diode is 3:20 of an inverter PMOS, so each inverter carries about 3 mA (2.3 to
+* 3.5 mA over the corners) whatever the thresholds do at 1.08 V. The capacitor keeps
+* the four gate resistors from talking.
 XD ib ib vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 XDu ib en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XCd ib vdd cap_cmim w=20u l=20u
