@@ -193,7 +193,9 @@ Results
 
 The tables below are ``build/crossings/table.rst`` as ``bench/crossings.py`` wrote it
 from the logs of one ``make crossings`` run on commit 2fdf437 (split-gate pre-PA, core
-drawn and extracted), with the inputs unchanged from start to end. Every figure names
+drawn and extracted), with the inputs unchanged from start to end. The bias tree's
+pre-PA sink got its power-down stacking switch after this run. With it, the bias tree's
+bench gives 415.8 uA at slow (414.5 uA here) and 511.5 uA at fast (515.5 uA here). Every figure names
 its run in the first column and its deck, command and source above its table. No run
 failed.
 

@@ -86,8 +86,9 @@ corner (2.43 dB at slow in ``make check``, core extracted). The footer switch co
 at the gates. In the first cut the PA bottom device sat 10 mV above its Vdsat at
 slow, and the wider cascode moves that to 79 mV, so attempt 7 gains at every corner.
 Attempt 7, with the final device rounding, gives 13.54, 12.67 and 12.56 dB in
-``signoff sim`` on the schematic, and the extracted core gives 13.10, 12.14 and
-12.16 dB in ``signoff run signoff/tx_core.toml``.
+``signoff sim`` on the schematic. The first drawn core gave 13.10, 12.14 and 12.16 dB
+on its extraction in ``signoff run signoff/tx_core.toml``, and the final ``.ci/run``
+gives 13.16, 12.16 and 12.32 dB with the core's LO wiring balanced.
 
 PMOS gate bias slow to wake
 ---------------------------
@@ -185,9 +186,13 @@ in any other block alone then gave -61.6 dBc or better. With 64 instances it was
 -48 dBc for the threshold and width draws).
 
 The extraction writes every finger of the drawn core as a device of its own, so the
-chain runs see the averaged case. ``make check`` gives -33.1 dBc worst of 30 (8 of 30
-samples above -35 dBc) with the core extracted, and the sideband row -40.7 dBc. No
-change of the switches in these runs reached -35 dBc, so the stretch row stays open.
+chain runs see the averaged case. With the core extracted, ``make check`` gave -33.1 dBc
+worst of 30 (8 of 30 samples above -35 dBc) and the sideband row -40.7 dBc. Two more
+devices in the bias tree (the stacking switches below) move every later device's draw
+for the same seeds, and the final ``.ci/run`` gives -29.8 dBc worst of 30 (3 of 30 above
+-35 dBc) and -39.4 dBc for the sideband. The worst of 30 moves by a few dB with the draw
+order, and no change of the switches in these runs reached -35 dBc, so the stretch row
+stays open.
 
 Pre-PA sink leaking in power-down
 ---------------------------------

@@ -17,29 +17,29 @@ The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They d
 
 ## Results
 
-The figures below come from one run of `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer is in the transmit, wake-up and power-down runs.
+The figures below come from one run of `.ci/run` in a fresh clone with an empty HOME, which runs `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer is in the transmit, wake-up and power-down runs.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | conversion gain, 2 GHz LO, 200 MHz baseband (dB) | at least 8 | 13.16 | 12.16 | 12.32 | met |
-| conversion gain with the corner taken to 85 C (dB), own row | at least 8 | 11.69 | 9.45 | 12.32 | met |
-| gain at 0.1 GHz less gain at 2 GHz (dB) | -6 to 6 | 1.18 | 2.43 | -0.02 | met |
-| gain at 5 GHz less gain at 2 GHz (dB) | -6 to 6 | -0.09 | -0.77 | 0.18 | met |
+| conversion gain with the corner taken to 85 C (dB), own row | at least 8 | 11.68 | 9.45 | 12.32 | met |
+| gain at 0.1 GHz less gain at 2 GHz (dB) | -6 to 6 | 1.19 | 2.42 | -0.01 | met |
+| gain at 5 GHz less gain at 2 GHz (dB) | -6 to 6 | -0.10 | -0.77 | 0.17 | met |
 | output 1 dB compression, 2 GHz LO (dBm) | at least -4 | -0.36 | -1.71 | -0.01 | met |
 | PA bottom device, Vds less Vdsat at the operating point (mV), own row | at least 50 | 216 | 79 | 349 | met |
-| unwanted sideband, worst of 30 mismatch samples (dBc) | at most -28 | -40.7 | | | met |
-| envelope within 1 dB after enable, with the sequencer (ns) | at most 150 | 107.7 | 112.6 | 98.4 | met |
+| unwanted sideband, worst of 30 mismatch samples (dBc) | at most -28 | -39.4 | | | met |
+| envelope within 1 dB after enable, with the sequencer (ns) | at most 150 | 107.7 | 112.5 | 98.4 | met |
 | power-down current (uA), analog blocks only | at most 5 | | | 1.94 | met |
-| active power, 5 GHz LO (mW) | at most 64 | 57.2 | | | met |
-| whole chain with the sequencer, gain at 1 GHz LO (dB) | at least 8 | 15.35 | 14.71 | 14.13 | met |
-| enable to ready, enable 1 ns after a rising clk edge (ns), own row | 118 to 121 | 119.1 | 119.2 | 119.1 | met |
+| active power, 5 GHz LO (mW) | at most 64 | 57.1 | | | met |
+| whole chain with the sequencer, gain at 1 GHz LO (dB) | at least 8 | 15.35 | 14.70 | 14.13 | met |
+| enable to ready, enable 1 ns after a rising clk edge (ns), own row | 118 to 121 | 119.2 | 119.2 | 119.1 | met |
 | pre-PA loop phase margin (degrees) | at least 45 | 115.3 | 117.2 | 115.1 | met |
-| pre-PA start-up from either rail (ns) | at most 150 | 55.6 | 63.4 | 47.5 | met |
-| LO feedthrough, worst of 30 samples (dBc), stretch | at most -35 | -33.1 | | | open |
-| gain at 6 GHz less gain at 2 GHz (dB), stretch | -6 to 6 | 0.55 | -1.01 | 1.13 | met |
+| pre-PA start-up from either rail (ns) | at most 150 | 55.9 | 63.7 | 47.9 | met |
+| LO feedthrough, worst of 30 samples (dBc), stretch | at most -35 | -29.8 | | | open |
+| gain at 6 GHz less gain at 2 GHz (dB), stretch | -6 to 6 | 0.54 | -1.01 | 1.12 | met |
 | model agreement, sequencer bench, reset test and flow | | | | | not built |
 
-`signoff/tx_core.toml` passes on its own (SIGNOFF PASS): the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Its planted fault `en_via_left_out` (a via left out of the layout) fails LVS, and the planted circuit fault `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row. The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. After that run the pre-PA sink in the bias tree got a switch that stacks it when off. That run had given 3.97 uA in power-down, and with the switch `signoff sim signoff/upconverter.toml powerdown --corner fast` gives the 1.94 uA in the table (core extracted). The switch leaves the sink's active current within 0.3 % (415.8 against 414.5 uA at slow, in the bias tree's block bench). In the power-down run the sequencer is d_cosim on a supply of its own, so that figure leaves out the sequencer's own leakage. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench), it guards the clock gate's phase, and the planted fault `and_clock_gate` (an AND-type gate) must fail it.
+`signoff/tx_core.toml` passes on its own (SIGNOFF PASS): the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Its planted fault `en_via_left_out` (a via left out of the layout) fails LVS, and the planted circuit fault `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row. The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. In the power-down run the sequencer is d_cosim on a supply of its own, so that figure leaves out the sequencer's own leakage. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench), it guards the clock gate's phase, and the planted fault `and_clock_gate` (an AND-type gate) must fail it.
 
 The chain's gain and compression were also run once at the crossings of the specification's ranges (`make crossings`, see `doc/crossings.rst`). The gain holds at least 8 dB at every crossing, the lowest being 8.85 dB at ss MOS, 1.08 V and 85 C with best-case passives.
 
