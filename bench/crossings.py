@@ -8,9 +8,9 @@ import math
 import re
 import subprocess
 import sys
-import threading
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "bench/crossings.toml"
@@ -99,22 +99,8 @@ def simulate(corner, bench):
 
 def run_all(runs, jobs):
     """Each run has a folder of its own, so runs of one bench may overlap."""
-    lock = threading.Lock()
-    pending = list(runs)
-
-    def worker():
-        while True:
-            with lock:
-                if not pending:
-                    return
-                corner, bench = pending.pop(0)
-            simulate(corner, bench)
-
-    threads = [threading.Thread(target=worker) for _ in range(jobs)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
+    with ThreadPoolExecutor(jobs) as pool:
+        list(pool.map(lambda run: simulate(*run), runs))
 
 
 # figures from the logs
