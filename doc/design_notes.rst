@@ -194,6 +194,23 @@ for the same seeds, and the final ``.ci/run`` gives -29.8 dBc worst of 30 (3 of 
 order, and no change of the switches in these runs reached -35 dBc, so the stretch row
 stays open.
 
+The mechanism, from scratch runs that moved one switch at a time on the first cut's
+schematic: the kit draws a 2 nm length error for each device whatever its width, and
+the channel length sets the gate charge that the LO pumps into each mixer output. The
+two switches on an output are driven in antiphase, so their charges cancel at f_LO only
+when their lengths match. One switch 2 nm long gave -37.1 dBc, and one switch's
+threshold moved by its own sigma (1.9 mV) gave -59.4 dBc. The common-mode LO at the
+summing node was 0.2 mV at most, so pre-PA and PA mismatch play no part.
+
+The next step is a mixer of more, narrower devices. The core's schematic with each
+switch written as 24 separate devices of 2 um (48 um in all) gave -33.6 dBc worst of 30
+on the schematic, with the gain at 2 GHz up by 0.1 to 0.26 dB and the 5 GHz flatness
+down by up to 0.68 dB at slow. It needs the core redrawn with those devices kept
+separate, interleaved across the four switches of a quad, and the extracted device
+count checked, so it is not in this design. Adding 1 pF across each baseband pair on
+top of 64 devices of 1 um reached -37.8 dBc on the first cut, but took the 1 dB point
+at slow to -3.74 dBm, within 0.26 dB of its limit.
+
 Pre-PA sink leaking in power-down
 ---------------------------------
 
