@@ -28,9 +28,13 @@ Bhalf half 0 V=v(vdd)/2
 .control
 run
 let out = v(out_p) - v(out_n)
+let bias = v(bias_en)
+let lo = v(lo_en)
+let pa = v(pa_en)
+let flag = v(ready)
 set wr_singlescale
 set wr_vecnames
-wrdata transmit.txt out
+wrdata transmit.txt out bias lo pa flag
 meas tran ready_time when v(ready)=v(half) rise=1
 let ready_ns = (ready_time - 20n) * 1e9
 print ready_ns

@@ -31,8 +31,8 @@ def clip(record, start, stop):
     return time, values
 
 
-def amplitudes(record, frequencies, start, stop):
-    """Peak amplitude of each tone over start to stop."""
+def phasors(record, frequencies, start, stop):
+    """Complex peak amplitude of each tone over start to stop."""
     record.require(start, stop)
     time, values = clip(record, start, stop)
 
@@ -41,5 +41,10 @@ def amplitudes(record, frequencies, start, stop):
     # so the rule is close to exact, and no LO harmonic can alias into a bin.
     span = stop - start
     return np.array([
-        2 / span * abs(np.trapezoid(values * np.exp(-2j * np.pi * frequency * time), time))
+        2 / span * np.trapezoid(values * np.exp(-2j * np.pi * frequency * time), time)
         for frequency in frequencies])
+
+
+def amplitudes(record, frequencies, start, stop):
+    """Peak amplitude of each tone over start to stop."""
+    return np.abs(phasors(record, frequencies, start, stop))

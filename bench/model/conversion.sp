@@ -1,0 +1,46 @@
+* LO buffers and mixer into a fixed termination, wanted sideband at the termination
+.include bench/fixture.spice
+.include netlist/iq_upconverter.spice
+.option num_threads=1 method=gear reltol=1e-4
+.param flo=2e9 fbb=200e6 termination=50
+* two baseband periods measured after 10 ns, 50 points a LO period
+.csparam tstop={2/fbb + 10e-9}
+.csparam tmax={0.02/flo}
+
+Vdd vdd 0 {vdd}
+Xiref iref iref_source
+Xbias vdd 0 iref vdd ib_loi ib_loq ib_pa ib_pre bias_tree
+Xbb bb_ip bb_in bb_qp bb_qn baseband_source amp=0.01 fbb={fbb}
+Xlo lo_ip lo_in lo_qp lo_qn lo_source flo={flo}
+
+* LO buffers with their peaking
+Xloi vdd 0 vdd ib_loi lo_ip lo_in loi_p loi_n pk_loi_p pk_loi_n lo_buffer
+Xloq vdd 0 vdd ib_loq lo_qp lo_qn loq_p loq_n pk_loq_p pk_loq_n lo_buffer
+XLloi_p pk_loi_p vdd 0 inductor l_nh={l_lo_peak}
+XLloi_n pk_loi_n vdd 0 inductor l_nh={l_lo_peak}
+XLloq_p pk_loq_p vdd 0 inductor l_nh={l_lo_peak}
+XLloq_n pk_loq_n vdd 0 inductor l_nh={l_lo_peak}
+
+* The core's mixer drives the termination. Its pre-PA inputs sit at the baseband
+* common mode, so the inverters stay biased and load nothing here.
+Xcore vdd 0 vdd ib_pre bb_ip bb_in bb_qp bb_qn loi_p loi_n loq_p loq_n
++ mix_ip mix_in mix_qp mix_qn cm cm cm cm sum_p sum_n tx_core
+XLmix_ip mix_ip term_ip 0 inductor l_nh={l_mix}
+XLmix_in mix_in term_in 0 inductor l_nh={l_mix}
+XLmix_qp mix_qp term_qp 0 inductor l_nh={l_mix}
+XLmix_qn mix_qn term_qn 0 inductor l_nh={l_mix}
+Vcm cm 0 0.2
+Rip term_ip cm {termination}
+Rin term_in cm {termination}
+Rqp term_qp cm {termination}
+Rqn term_qn cm {termination}
+
+.control
+tran 1p $&tstop 0 $&tmax
+let vi = v(term_ip) - v(term_in)
+let vq = v(term_qp) - v(term_qn)
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.txt vi vq
+.endc
+.end

@@ -1,0 +1,164 @@
+`timescale 1ns / 1ps
+
+// Real-number model of the IQ upconverter for chip-level simulation. The wanted
+// sideband's complex envelope is the baseband times the mixer conversion at the LO
+// frequency and the small-signal responses of the held mixer path, the pre-PA and the
+// PA at the sideband frequency, bent by the AM-AM and AM-PM curves of the back end and
+// scaled by the wake-up of each enable. Every curve comes from block simulations of
+// one corner, written to a parameter file that is read at time zero.
+module upconverter_model #(
+    parameter string PARAMETERS = "upconverter_model.txt",
+    parameter real   STEP_NS    = 0.1
+) (
+    input  logic bias_en,
+    input  logic lo_en,
+    input  logic pa_en,
+    input  real  bb_i,     // baseband, differential volts of the I channel
+    input  real  bb_q,     // baseband, differential volts of the Q channel
+    input  real  f_lo_hz,
+    input  real  f_bb_hz,  // the wanted sideband sits at f_lo_hz + f_bb_hz
+    output real  out_i,    // wanted sideband envelope at the load, differential volts
+    output real  out_q
+);
+
+    localparam int ROWS = 256;
+    localparam real PI = 3.14159265358979;
+    localparam real LN_1DB = 2.2164;  // ln(1 / (1 - 10^(-1/20)))
+
+    // Tables, each row: frequency in Hz or level in volts, magnitude, phase in degrees
+    localparam int CONVERSION = 0, MIXER = 1, PREPA = 2, PA = 3, COMPRESSION = 4;
+    real table_x [5][ROWS];
+    real table_mag [5][ROWS];
+    real table_deg [5][ROWS];
+    int  table_rows [5];
+
+    // Wake-up time constants in ns
+    real tau_bias, tau_lo, tau_pa;
+
+    function automatic string curve_name(input int curve);
+        case (curve)
+            CONVERSION: return "conversion";
+            MIXER:      return "mixer";
+            PREPA:      return "prepa";
+            PA:         return "pa";
+            default:    return "compression";
+        endcase
+    endfunction
+
+    // Parameter file
+    int file, rows, character;
+    real point, magnitude, degrees;
+    string name;
+    initial begin
+        file = $fopen(PARAMETERS, "r");
+        if (file == 0)
+            $fatal(1, "cannot open %s", PARAMETERS);
+
+        // comment lines at the top
+        forever begin
+            character = $fgetc(file);
+            if (character != "#") break;
+            void'($fgets(name, file));
+        end
+        void'($ungetc(character, file));
+        for (int curve = 0; curve < 5; curve++) begin
+            if ($fscanf(file, "%s %d\n", name, rows) != 2 || name != curve_name(curve))
+                $fatal(1, "%s: expected table %s", PARAMETERS, curve_name(curve));
+            if (rows < 1 || rows > ROWS)
+                $fatal(1, "%s: table %s has %0d rows", PARAMETERS, name, rows);
+            table_rows[curve] = rows;
+            for (int row = 0; row < rows; row++) begin
+                if ($fscanf(file, "%f %f %f\n", point, magnitude, degrees) != 3)
+                    $fatal(1, "%s: table %s, row %0d does not parse", PARAMETERS, name, row);
+                table_x[curve][row]   = point;
+                table_mag[curve][row] = magnitude;
+                table_deg[curve][row] = degrees;
+            end
+        end
+        if ($fscanf(file, "%s %f %f %f\n", name, tau_bias, tau_lo, tau_pa) != 4 || name != "settle")
+            $fatal(1, "%s: expected settle", PARAMETERS);
+        $fclose(file);
+    end
+
+    // Linear interpolation in one curve, held flat beyond its ends. Frequencies are
+    // interpolated on a log scale, levels on a linear one.
+    function automatic real interpolate(input int curve, input real x, input bit phase);
+        int rows;
+        real position, low, high;
+        rows = table_rows[curve];
+        if (x <= table_x[curve][0])
+            return phase ? table_deg[curve][0] : table_mag[curve][0];
+        if (x >= table_x[curve][rows - 1])
+            return phase ? table_deg[curve][rows - 1] : table_mag[curve][rows - 1];
+        for (int row = 1; row < rows; row++)
+            if (x <= table_x[curve][row]) begin
+                if (curve == COMPRESSION)
+                    position = (x - table_x[curve][row - 1])
+                             / (table_x[curve][row] - table_x[curve][row - 1]);
+                else
+                    position = $ln(x / table_x[curve][row - 1])
+                             / $ln(table_x[curve][row] / table_x[curve][row - 1]);
+                low  = phase ? table_deg[curve][row - 1] : table_mag[curve][row - 1];
+                high = phase ? table_deg[curve][row] : table_mag[curve][row];
+                return low + position * (high - low);
+            end
+        return 0.0;
+    endfunction
+
+    // Small-signal gain, G = K(f_lo) H_mixer(f_rf) H_prepa(f_rf) H_pa(f_rf)
+    function automatic real gain_mag(input real f_lo, input real f_bb);
+        return interpolate(CONVERSION, f_lo, 0) * interpolate(MIXER, f_lo + f_bb, 0)
+             * interpolate(PREPA, f_lo + f_bb, 0) * interpolate(PA, f_lo + f_bb, 0);
+    endfunction
+
+    function automatic real gain_deg(input real f_lo, input real f_bb);
+        return interpolate(CONVERSION, f_lo, 1) + interpolate(MIXER, f_lo + f_bb, 1)
+             + interpolate(PREPA, f_lo + f_bb, 1) + interpolate(PA, f_lo + f_bb, 1);
+    endfunction
+
+    // Wake-up of one enable, zero while it is low
+    function automatic real wake(input logic enable, input real since_ns, input real tau_ns);
+        return enable ? 1.0 - $exp(-since_ns / tau_ns) : 0.0;
+    endfunction
+
+    // Enable edges
+    real bias_on_ns, lo_on_ns, pa_on_ns;
+    always @(posedge bias_en) bias_on_ns = $realtime;
+    always @(posedge lo_en)   lo_on_ns   = $realtime;
+    always @(posedge pa_en)   pa_on_ns   = $realtime;
+
+    // Output, once a step
+    real small_i, small_q, level, ratio, turn, envelope, gain, phase;
+    int  last;
+    initial begin
+        out_i = 0.0;
+        out_q = 0.0;
+        forever begin
+            #(STEP_NS);
+
+            // y = G x
+            gain  = gain_mag(f_lo_hz, f_bb_hz);
+            phase = gain_deg(f_lo_hz, f_bb_hz) * PI / 180.0;
+            small_i = gain * (bb_i * $cos(phase) - bb_q * $sin(phase));
+            small_q = gain * (bb_i * $sin(phase) + bb_q * $cos(phase));
+
+            // AM-AM and AM-PM against the small-signal output level
+            // Above the last simulated level the output is held at its last value.
+            level = $sqrt(small_i * small_i + small_q * small_q);
+            ratio = interpolate(COMPRESSION, level, 0);
+            last  = table_rows[COMPRESSION] - 1;
+            if (level > table_x[COMPRESSION][last])
+                ratio = ratio * table_x[COMPRESSION][last] / level;
+            turn  = interpolate(COMPRESSION, level, 1) * PI / 180.0;
+
+            // wake-up, the product of the three enables' settling
+            envelope = wake(bias_en, $realtime - bias_on_ns, tau_bias)
+                     * wake(lo_en, $realtime - lo_on_ns, tau_lo)
+                     * wake(pa_en, $realtime - pa_on_ns, tau_pa);
+
+            out_i = envelope * ratio * (small_i * $cos(turn) - small_q * $sin(turn));
+            out_q = envelope * ratio * (small_i * $sin(turn) + small_q * $cos(turn));
+        end
+    end
+
+endmodule
