@@ -130,8 +130,24 @@ inverted input. That cell's inner inverter toggles with clk while the gate is cl
 In a scratch ngspice run of the mapped netlist as kit-cell transistors, with clk
 running and enable low, the sequencer drew 0.52 uA at fast (1.32 V, 85 C), over its
 0.5 uA share, and 0.24 uA, all leakage, with ``sg13g2_or2_1`` put in by hand.
-The gate must be mapped to ``sg13g2_or2_1`` by hand in the flow. This is open until the
-flow lands.
+Under ``SYNTHESIS`` the RTL now places ``sg13g2_nor2_1`` and ``sg13g2_or2_1`` by hand,
+with clk on the OR gate's A input, and the flow keeps both (dont_touch). The flow
+script fails unless the routed netlist has that OR gate with clk as its only load. In
+the ``powerdown`` run at fast the synthesized sequencer drew 0.27 uA and its four
+output buffers 0.08 uA (a scratch copy of the deck with a sense source on each), of
+which about 4 nA comes from clk.
+
+Clock-gating check lost in a timing loop
+----------------------------------------
+
+The busy term runs from the flops through the NOR and the OR gate into the flops'
+own clock, which is a combinational loop for OpenSTA. It always cut the loop at the
+NOR's busy input, so no path reached the inferred clock-gating check at the OR gate,
+even with the check enabled. Its dynamic loop breaking did reach the check, but it
+dropped the clock of one flop and gave the NOR arc no delay. ``flow/timing.tcl``
+therefore times the enable at the OR gate from OpenSTA's own arrivals and arc delays
+(derated) against the falling and the next rising clk edge, and fails if the loop is
+cut anywhere else.
 
 PA gate bias slow to settle after pa_en
 ---------------------------------------

@@ -32,7 +32,17 @@ module wake_sequencer (
     // and busy falling just after a rising edge, make no edge at all. An enable edge
     // while clk is low can clock early, but only sync_first has new data then, because
     // every other flop holds its value while idle.
+`ifdef SYNTHESIS
+    // The kit's OR gate is placed by hand and kept by the flow. Left to itself, ABC
+    // maps this gate to sg13g2_nand2b_1, whose inner inverter toggles with clk while
+    // idle. clk goes to the outer PMOS input (A), so no inner node moves with it.
+    logic gate_closed;
+
+    sg13g2_nor2_1 clock_gate_enable (.A(enable), .B(busy), .Y(gate_closed));
+    sg13g2_or2_1  clock_gate (.A(clk), .B(gate_closed), .X(gated_clk));
+`else
     assign gated_clk = clk | ~(enable | busy);
+`endif
 
     assign bias_en = enable | busy;
     assign lo_en   = sync_second | lo_hold;

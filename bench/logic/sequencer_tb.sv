@@ -1,0 +1,561 @@
+`timescale 1ns / 1ps
+
+// Self-checking bench of the wake-up sequencer around the model
+
+// model parameter file, set with -D by run.sh
+`ifndef MODEL_PARAMETERS
+`define MODEL_PARAMETERS "model/upconverter_model_tt.txt"
+`endif
+
+module sequencer_tb;
+
+    // times in integer picoseconds
+    localparam longint PERIOD = 20000;
+    localparam longint FIRST_RISE = 10000;
+    localparam longint SETTLE_WAIT = 300000;
+    localparam longint SETTLE_WINDOW = 100000;
+    localparam real PI = 3.14159265358979;
+    localparam real AMPLITUDE = 0.01;
+
+    localparam int BIAS = 0, LO = 1, PA = 2, READY = 3, SIGNALS = 4;
+    localparam int LOG_SIZE = 4096, EXPECT_SIZE = 64;
+
+    logic clk = 1'b0, rst_n, enable = 1'b0;
+    logic bias_en, lo_en, pa_en, ready;
+    real  bb_i = 0.0, bb_q = 0.0, f_lo_hz = 1e9, f_bb_hz = 20e6;
+    real  out_i, out_q;
+
+    wake_sequencer sequencer (.*);
+    upconverter_model #(.PARAMETERS(`MODEL_PARAMETERS)) model (.*);
+
+    always #10 clk = ~clk;
+
+    // baseband tone, I = cos and Q = sin
+    always #0.05 begin
+        bb_i = AMPLITUDE * $cos(2.0 * PI * f_bb_hz * $realtime * 1e-9);
+        bb_q = AMPLITUDE * $sin(2.0 * PI * f_bb_hz * $realtime * 1e-9);
+    end
+
+    int     failures = 0;
+    string  case_name = "start";
+    bit     started = 1'b0;
+
+    function automatic longint now();
+        return longint'($realtime * 1000.0);
+    endfunction
+
+    function automatic string ns(input longint time_ps);
+        return $sformatf("%.3f ns", time_ps / 1000.0);
+    endfunction
+
+    function automatic string signal_name(input int signal);
+        case (signal)
+            BIAS:    return "bias_en";
+            LO:      return "lo_en";
+            PA:      return "pa_en";
+            default: return "ready";
+        endcase
+    endfunction
+
+    // $isunknown of a concatenation reads 1 in this Icarus version, so bits are tested alone
+    function automatic bit known(input logic value);
+        return value === 1'b0 || value === 1'b1;
+    endfunction
+
+    function automatic real level();
+        return $sqrt(out_i * out_i + out_q * out_q);
+    endfunction
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL %s: %s", case_name, message);
+    endtask
+
+    // The n-th rising clk edge strictly after a time
+    function automatic longint clk_edge(input longint after, input int n);
+        longint first;
+        if (after < FIRST_RISE)
+            first = FIRST_RISE;
+        else
+            first = FIRST_RISE + ((after - FIRST_RISE) / PERIOD + 1) * PERIOD;
+        return first + (n - 1) * PERIOD;
+    endfunction
+
+    task automatic wait_until(input longint time_ps);
+        if (time_ps > now())
+            #((time_ps - now()) / 1000.0);
+    endtask
+
+    task automatic at_phase(input real offset_ns);
+        @(posedge clk);
+        #(offset_ns);
+    endtask
+
+    // Enable
+    longint enable_changed = -1;
+
+    task automatic drive(input logic value);
+        enable_changed = now();
+        enable = value;
+    endtask
+
+    // Edge log
+    // bias_en follows enable at once by design, so a bias_en edge at the instant of an
+    // enable edge is the input's own timing, and a short pulse with such an edge is not
+    // counted as a glitch.
+    longint change_time [SIGNALS][LOG_SIZE];
+    logic   change_value [SIGNALS][LOG_SIZE];
+    bit     change_commanded [SIGNALS][LOG_SIZE];
+    int     changes [SIGNALS] = '{0, 0, 0, 0};
+    bit     log_full = 1'b0;
+
+    task automatic append(input int signal, input logic value, input longint time_ps);
+        int  count;
+        bit  commanded;
+        longint width;
+        string kind;
+        kind = "high";
+        if (value)
+            kind = "low";
+        count = changes[signal];
+        commanded = signal == BIAS && time_ps == enable_changed;
+        if (count >= LOG_SIZE) begin
+            if (!log_full)
+                fail($sformatf("edge log full at %s", ns(time_ps)));
+            log_full = 1'b1;
+        end else begin
+            if (count > 0 && started) begin
+                width = time_ps - change_time[signal][count - 1];
+                if (known(change_value[signal][count - 1]) && width < PERIOD
+                    && !commanded && !change_commanded[signal][count - 1])
+                    fail($sformatf("%s %s pulse of %s ending at %s, shorter than a clock",
+                                   signal_name(signal), kind, ns(width), ns(time_ps)));
+            end
+            change_time[signal][count] = time_ps;
+            change_value[signal][count] = value;
+            change_commanded[signal][count] = commanded;
+            changes[signal] = count + 1;
+        end
+    endtask
+
+    // A monitor that wakes to the value it last saw has missed the first half of a
+    // zero-width pulse, so both halves are logged.
+    task automatic record(input int signal, input logic value);
+        int count;
+        count = changes[signal];
+        if (count > 0 && change_value[signal][count - 1] === value)
+            append(signal, ~value, now());
+        append(signal, value, now());
+    endtask
+
+    always @(bias_en) record(BIAS, bias_en);
+    always @(lo_en)   record(LO, lo_en);
+    always @(pa_en)   record(PA, pa_en);
+    always @(ready)   record(READY, ready);
+
+    function automatic longint first_change(input int signal, input logic value,
+                                            input longint after);
+        for (int index = 0; index < changes[signal]; index++)
+            if (change_time[signal][index] >= after && change_value[signal][index] === value)
+                return change_time[signal][index];
+        return -1;
+    endfunction
+
+    // Order of the enables, once every change of a time step has landed
+    event changed;
+    always @(bias_en or lo_en or pa_en or ready) -> changed;
+
+    initial forever begin
+        @(changed);
+        #0.001;
+        if (started) begin
+            if (!known(bias_en) || !known(lo_en) || !known(pa_en) || !known(ready))
+                fail($sformatf("unknown output (%b%b%b%b) at %s", bias_en, lo_en, pa_en, ready,
+                               ns(now())));
+            if (ready && !pa_en)
+                fail($sformatf("ready high while pa_en is low at %s", ns(now())));
+            if (pa_en && !lo_en)
+                fail($sformatf("pa_en high while lo_en is low at %s", ns(now())));
+            if (lo_en && !bias_en)
+                fail($sformatf("lo_en high while bias_en is low at %s", ns(now())));
+        end
+    end
+
+    // Model output off
+    // The model updates every 0.1 ns, so its output may lag a falling enable by one step.
+    longint off_reported = -1;
+
+    initial begin
+        #0.05;
+        forever begin
+            longint off_since;
+            off_since = -1;
+            for (int signal = BIAS; signal <= PA; signal++)
+                if (changes[signal] > 0 && change_value[signal][changes[signal] - 1] === 1'b0)
+                    if (off_since < 0 || change_time[signal][changes[signal] - 1] < off_since)
+                        off_since = change_time[signal][changes[signal] - 1];
+            if (started && off_since >= 0 && now() - off_since >= 150 && level() != 0.0
+                && off_reported != off_since) begin
+                fail($sformatf("model output %.3g V at %s, an enable has been low since %s",
+                               level(), ns(now()), ns(off_since)));
+                off_reported = off_since;
+            end
+            #0.1;
+        end
+    end
+
+    // Level at ready
+    longint ready_rose = -1;
+    real    ready_level = 0.0;
+
+    always @(posedge ready) begin
+        ready_rose = now();
+        ready_level = level();
+    end
+
+    // ready must have risen after a time; its level is compared with the mean level
+    // 300 to 400 ns after it
+    task automatic check_level(input longint since, input longint ready_expected);
+        real settled, error_db;
+        wait_until(ready_expected + 2 * PERIOD);
+        if (ready_rose < since) begin
+            fail($sformatf("ready did not rise by %s, so its output level was not checked",
+                           ns(now())));
+        end else begin
+            wait_until(ready_rose + SETTLE_WAIT);
+            settled = 0.0;
+            for (int sample = 0; sample < SETTLE_WINDOW / 1000; sample++) begin
+                settled += level();
+                #1;
+            end
+            settled = settled / (SETTLE_WINDOW / 1000);
+            if (ready_level <= 0.0 || settled <= 0.0) begin
+                fail($sformatf("output %.3g V at ready (%s) against %.3g V settled",
+                               ready_level, ns(ready_rose), settled));
+            end else begin
+                error_db = 20.0 * $log10(ready_level / settled);
+                $display("%s: output at ready (%s) %.3f dB from its settled %.4f V",
+                         case_name, ns(ready_rose), error_db, settled);
+                if (error_db < -1.0 || error_db > 1.0)
+                    fail($sformatf("output at ready (%s) is %.3f dB from its settled value",
+                                   ns(ready_rose), error_db));
+            end
+        end
+    endtask
+
+    // Expected edges of a case
+    longint expect_time [SIGNALS][EXPECT_SIZE];
+    logic   expect_value [SIGNALS][EXPECT_SIZE];
+    int     expects [SIGNALS];
+    int     case_first [SIGNALS];
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        for (int signal = 0; signal < SIGNALS; signal++) begin
+            expects[signal] = 0;
+            case_first[signal] = changes[signal];
+        end
+    endtask
+
+    // kept in time order
+    task automatic expect_edge(input int signal, input logic value, input longint time_ps);
+        int index;
+        index = expects[signal];
+        while (index > 0 && expect_time[signal][index - 1] > time_ps) begin
+            expect_time[signal][index] = expect_time[signal][index - 1];
+            expect_value[signal][index] = expect_value[signal][index - 1];
+            index--;
+        end
+        expect_time[signal][index] = time_ps;
+        expect_value[signal][index] = value;
+        expects[signal]++;
+    endtask
+
+    function automatic string edge_word(input logic value);
+        return value ? "rise" : "fall";
+    endfunction
+
+    // One line for the first difference of each signal
+    task automatic end_case();
+        int actual, index;
+        longint time_ps;
+        logic value;
+        for (int signal = 0; signal < SIGNALS; signal++) begin
+            actual = changes[signal] - case_first[signal];
+            for (index = 0; index < actual || index < expects[signal]; index++) begin
+                if (index < actual) begin
+                    time_ps = change_time[signal][case_first[signal] + index];
+                    value = change_value[signal][case_first[signal] + index];
+                end
+                if (index >= expects[signal]) begin
+                    fail($sformatf("%s %s at %s, no edge expected", signal_name(signal),
+                                   value ? "rose" : "fell", ns(time_ps)));
+                    break;
+                end
+                if (index >= actual) begin
+                    fail($sformatf("%s did not %s at %s", signal_name(signal),
+                                   edge_word(expect_value[signal][index]),
+                                   ns(expect_time[signal][index])));
+                    break;
+                end
+                if (time_ps != expect_time[signal][index] || value !== expect_value[signal][index]) begin
+                    fail($sformatf("%s %s at %s, expected to %s at %s", signal_name(signal),
+                                   value ? "rose" : "fell", ns(time_ps),
+                                   edge_word(expect_value[signal][index]),
+                                   ns(expect_time[signal][index])));
+                    break;
+                end
+            end
+        end
+    endtask
+
+    // Normal sequences
+    task automatic expect_wake(input longint on_time);
+        expect_edge(BIAS, 1'b1, on_time);
+        expect_edge(LO, 1'b1, clk_edge(on_time, 2));
+        expect_edge(PA, 1'b1, clk_edge(on_time, 3));
+        expect_edge(READY, 1'b1, clk_edge(on_time, 6));
+    endtask
+
+    task automatic expect_shutdown(input longint off_time);
+        expect_edge(READY, 1'b0, clk_edge(off_time, 3));
+        expect_edge(PA, 1'b0, clk_edge(off_time, 3));
+        expect_edge(LO, 1'b0, clk_edge(off_time, 4));
+        expect_edge(BIAS, 1'b0, clk_edge(off_time, 5));
+    endtask
+
+    // The model is off one step after pa_en falls, and every output after bias_en falls
+    task automatic check_off(input longint off_time);
+        wait_until(clk_edge(off_time, 3) + 200);
+        if (level() != 0.0)
+            fail($sformatf("model output %.3g V at %s, 3 clocks after disable", level(),
+                           ns(now())));
+        wait_until(clk_edge(off_time, 5) + 200);
+        if ({bias_en, lo_en, pa_en, ready} !== 4'b0000 || level() != 0.0)
+            fail($sformatf("outputs %b%b%b%b and model %.3g V at %s, 5 clocks after disable",
+                           bias_en, lo_en, pa_en, ready, level(), ns(now())));
+        wait_until(clk_edge(off_time, 7));
+    endtask
+
+    task automatic wake(output longint on_time);
+        on_time = now();
+        drive(1'b1);
+        expect_wake(on_time);
+        check_level(on_time, clk_edge(on_time, 6));
+    endtask
+
+    task automatic shut(output longint off_time);
+        off_time = now();
+        drive(1'b0);
+        expect_shutdown(off_time);
+        check_off(off_time);
+    endtask
+
+    // Cases
+    task automatic wake_and_shut(input string name, input real on_offset,
+                                 input real off_offset);
+        longint on_time, off_time;
+        begin_case(name);
+        at_phase(on_offset);
+        wake(on_time);
+        $display("%s: lo_en +%s, pa_en +%s, ready +%s after enable", name,
+                 ns(first_change(LO, 1'b1, on_time) - on_time),
+                 ns(first_change(PA, 1'b1, on_time) - on_time),
+                 ns(first_change(READY, 1'b1, on_time) - on_time));
+        at_phase(off_offset);
+        shut(off_time);
+        end_case();
+    endtask
+
+    // Enable comes back 5 ns after a given number of clk edges into the shutdown. The
+    // synchronizer ignores it on the clock before lo_hold falls, so lo_en drops for one
+    // clock there.
+    task automatic enable_in_shutdown(input int edges);
+        longint on_time, off_time, again, ready_at;
+        begin_case($sformatf("enable again %0d clk edges into a shutdown", edges));
+        at_phase(1.0);
+        wake(on_time);
+
+        at_phase(1.0);
+        off_time = now();
+        drive(1'b0);
+        again = edges == 0 ? off_time + 5000 : clk_edge(off_time, edges) + 5000;
+        wait_until(again);
+        drive(1'b1);
+
+        case (edges)
+            0: ready_at = -1;
+            1: begin
+                expect_edge(READY, 1'b0, clk_edge(off_time, 3));
+                expect_edge(PA, 1'b0, clk_edge(off_time, 3));
+                expect_edge(PA, 1'b1, clk_edge(off_time, 4));
+                ready_at = clk_edge(off_time, 7);
+            end
+            2, 3: begin
+                expect_edge(READY, 1'b0, clk_edge(off_time, 3));
+                expect_edge(PA, 1'b0, clk_edge(off_time, 3));
+                expect_edge(LO, 1'b0, clk_edge(off_time, 4));
+                expect_edge(LO, 1'b1, clk_edge(off_time, 5));
+                expect_edge(PA, 1'b1, clk_edge(off_time, 6));
+                ready_at = clk_edge(off_time, 9);
+            end
+            4: begin
+                expect_edge(READY, 1'b0, clk_edge(off_time, 3));
+                expect_edge(PA, 1'b0, clk_edge(off_time, 3));
+                expect_edge(LO, 1'b0, clk_edge(off_time, 4));
+                expect_edge(LO, 1'b1, clk_edge(off_time, 6));
+                expect_edge(PA, 1'b1, clk_edge(off_time, 7));
+                ready_at = clk_edge(off_time, 10);
+            end
+            default: begin
+                expect_shutdown(off_time);
+                expect_edge(BIAS, 1'b1, again);
+                expect_edge(LO, 1'b1, clk_edge(again, 2));
+                expect_edge(PA, 1'b1, clk_edge(again, 3));
+                ready_at = clk_edge(again, 6);
+            end
+        endcase
+        if (ready_at >= 0) begin
+            expect_edge(READY, 1'b1, ready_at);
+            check_level(again, ready_at);
+        end else begin
+            wait_until(clk_edge(again, 10));
+        end
+
+        at_phase(1.0);
+        shut(off_time);
+        end_case();
+    endtask
+
+    task automatic reset_in_wake_up();
+        longint on_time, reset_time, release_time, off_time;
+        begin_case("reset in the middle of a wake-up");
+        at_phase(1.0);
+        on_time = now();
+        drive(1'b1);
+        expect_edge(BIAS, 1'b1, on_time);
+        expect_edge(LO, 1'b1, clk_edge(on_time, 2));
+        expect_edge(PA, 1'b1, clk_edge(on_time, 3));
+
+        reset_time = clk_edge(on_time, 4) + 5000;
+        wait_until(reset_time);
+        rst_n = 1'b0;
+        expect_edge(LO, 1'b0, reset_time);
+        expect_edge(PA, 1'b0, reset_time);
+
+        release_time = clk_edge(reset_time, 3) + 5000;
+        wait_until(release_time);
+        rst_n = 1'b1;
+        expect_edge(LO, 1'b1, clk_edge(release_time, 2));
+        expect_edge(PA, 1'b1, clk_edge(release_time, 3));
+        expect_edge(READY, 1'b1, clk_edge(release_time, 6));
+        check_level(release_time, clk_edge(release_time, 6));
+
+        at_phase(1.0);
+        shut(off_time);
+        end_case();
+    endtask
+
+    task automatic reset_in_shutdown();
+        longint on_time, off_time, reset_time, release_time;
+        begin_case("reset in the middle of a shutdown");
+        at_phase(1.0);
+        wake(on_time);
+
+        at_phase(1.0);
+        off_time = now();
+        drive(1'b0);
+        expect_edge(READY, 1'b0, clk_edge(off_time, 3));
+        expect_edge(PA, 1'b0, clk_edge(off_time, 3));
+
+        reset_time = clk_edge(off_time, 3) + 5000;
+        wait_until(reset_time);
+        rst_n = 1'b0;
+        expect_edge(LO, 1'b0, reset_time);
+        expect_edge(BIAS, 1'b0, reset_time);
+
+        release_time = clk_edge(reset_time, 3) + 5000;
+        wait_until(release_time);
+        rst_n = 1'b1;
+        wait_until(clk_edge(release_time, 10));
+        end_case();
+    endtask
+
+    // An enable pulse that spans a rising clk edge is taken by sync_first there. One that
+    // ends while clk is low lets the idle gate rise again at its falling edge, a gated edge
+    // at the very instant that sync_next falls, so sync_first may or may not take it. Both
+    // outcomes are legal, and whichever came is checked to the edge.
+    task automatic short_pulse(input string name, input real on_offset, input real width_ns);
+        longint on_time, off_time, taken;
+        begin_case(name);
+        at_phase(on_offset);
+        on_time = now();
+        drive(1'b1);
+        #(width_ns);
+        off_time = now();
+        drive(1'b0);
+        wait_until(clk_edge(off_time, 12));
+
+        expect_edge(BIAS, 1'b1, on_time);
+        if (clk_edge(on_time, 1) < off_time) begin
+            taken = clk_edge(on_time, 1);
+        end else if (changes[LO] > case_first[LO]) begin
+            // sync_first took the gated edge at enable's fall, and busy raises bias_en again
+            taken = off_time;
+            expect_edge(BIAS, 1'b0, off_time);
+            expect_edge(BIAS, 1'b1, off_time);
+            $display("%s: taken at the pulse's end", name);
+        end else begin
+            taken = -1;
+            expect_edge(BIAS, 1'b0, off_time);
+            $display("%s: the pulse was not taken", name);
+        end
+        if (taken >= 0) begin
+            expect_edge(LO, 1'b1, clk_edge(taken, 1));
+            expect_edge(PA, 1'b1, clk_edge(taken, 2));
+            expect_edge(PA, 1'b0, clk_edge(taken, 4));
+            expect_edge(LO, 1'b0, clk_edge(taken, 5));
+            expect_edge(BIAS, 1'b0, clk_edge(taken, 6));
+        end
+        end_case();
+    endtask
+
+    initial begin
+        #50000;
+        $fatal(1, "sequencer_tb: no end within 50 us of simulated time");
+    end
+
+    initial begin
+        rst_n = 1'b1;
+        #1 rst_n = 1'b0;
+        #0.001 started = 1'b1;
+        #40 rst_n = 1'b1;
+        #100;
+
+        wake_and_shut("enable and disable 1 ns after a rising clk edge", 1.0, 1.0);
+        wake_and_shut("enable in the low half of clk, disable 0.1 ns before a rising edge",
+                      13.0, 19.9);
+        wake_and_shut("enable 0.1 ns before a rising clk edge, disable in the low half",
+                      19.9, 13.0);
+        wake_and_shut("enable 0.1 ns after a rising clk edge, disable after a falling one",
+                      0.1, 10.1);
+        wake_and_shut("enable 0.1 ns after a falling clk edge, disable after a rising one",
+                      10.1, 0.1);
+
+        for (int edges = 0; edges <= 5; edges++)
+            enable_in_shutdown(edges);
+
+        reset_in_wake_up();
+        reset_in_shutdown();
+
+        short_pulse("5 ns enable pulse while clk is high", 1.0, 5.0);
+        short_pulse("10 ns enable pulse across a rising clk edge", 15.0, 10.0);
+        short_pulse("0.2 ns enable pulse across a rising clk edge", 19.9, 0.2);
+        short_pulse("4 ns enable pulse while clk is low", 12.0, 4.0);
+        short_pulse("5 ns enable pulse across a falling clk edge", 8.0, 5.0);
+
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+endmodule
