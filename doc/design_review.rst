@@ -30,8 +30,8 @@ Where a fix still waits for a later part, the open item is listed in
      - high
      - The clock is gated at the pin by a single gate enabled by enable OR busy, held
        high while idle (see 8 and 9 for why it is an OR-type gate).
-     - ``powerdown`` at fast. Until the synthesized sequencer is simulated as kit cells,
-       the figure covers the analog blocks only.
+     - ``powerdown`` at fast, with the synthesized sequencer as the kit's cell
+       transistors on the IP's supply and clk running.
    * - 3
      - The near-square LO puts 3 f_LO - f_BB on the output at about -10 dBc, so the
        raw envelope ripples by several dB and never settles; an FFT Hilbert transform
@@ -92,9 +92,9 @@ Where a fix still waits for a later part, the open item is listed in
        every run, and settle_ns is taken from that run.
      - ``wakeup`` (the sequencer with its kit buffers and the same clock and enable as
        ``transmit``) at every corner, whose ``wakeup_phase`` row holds enable to ready
-       between 118 and 121 ns; the planted fault ``and_clock_gate`` puts the AND gate
-       back and must fail that row. ``transmit`` takes its settle_ns from the same
-       sequence.
+       between 118 and 121 ns. The ``logic`` testbench checks every edge with enable at
+       five phases of clk, and the planted fault ``and_clock_gate`` puts the AND gate
+       back and must fail it. ``transmit`` takes its settle_ns from the same sequence.
    * - 9
      - With an AND clock gate, busy falls just after the last rising edge of a shutdown
        and cuts that pulse to the loop delay, and a glitch on busy adds an edge.
@@ -103,8 +103,11 @@ Where a fix still waits for a later part, the open item is listed in
      - The OR-type gate does nothing while clk is high, where busy changes, so the last
        pulse keeps its full width and glitches are masked. busy counts the synchronizer
        flops, so the clock runs until the synchronizer is empty. The clock-gating check
-       must stay enabled in timing.
-     - Sequencer bench and flow, listed in ``signoff/pending`` until they land.
+       stays enabled in timing. OpenSTA cuts the loop through the gate at the NOR input,
+       so ``flow/timing.tcl`` times the gate's enable against both clk edges itself.
+     - The ``logic`` testbench (enable again during shutdown, short enable pulses,
+       reset mid-sequence, no output glitch) and the ``flow`` bench's slack at slow
+       and fast with a 5 % derate.
 
 Review of the revised plan
 --------------------------
