@@ -74,3 +74,8 @@ model-sweeps: rtl layout
 .PHONY: crossings
 crossings:
 	$(PYTHON) bench/crossings.py
+
+# the datasheet's curves, from the model's sweeps and the last full run of make check
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) doc/plots.py --model build/model --run build/signoff/upconverter

@@ -24,7 +24,7 @@ Conversion gain short at the slow corner
 ----------------------------------------
 
 The first cut gave 5.45 dB at slow against the 8 dB limit (``signoff run``, schematic),
-while typical gave 9.40 dB. At slow (1.08 V, -40 C) Vtn + |Vtp| of the inverters
+while typical gave 9.40 dB. At slow (1.08 V, -40 C) Vtn + abs(Vtp) of the inverters
 takes almost the whole supply, each inverter draws about a fifth of its typical
 current, and the summing node is limited by gm over its capacitance. In the
 held-switch ``.ac`` with 0.2 um inverters, the gain from the inverter gates to the

@@ -13,11 +13,11 @@ This IP is the transmit path of a duty-cycled, stepped-frequency dielectric sens
  clk, rst_n, enable ──► wake_sequencer ──► bias_en, lo_en, pa_en, ready
 ```
 
-The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They drive a voltage-mode double-balanced passive mixer of NMOS switches, one quad for I and one for Q. Each of the four mixer outputs reaches the pre-PA through a 2 nH series inductor. The pre-PA is four resistive-feedback inverters with split gates. The NMOS gate is AC-coupled and self-biased through a 2 kohm feedback resistor, and the PMOS gate is AC-coupled from the same input and biased from a diode that the bias tree feeds, so each inverter carries about 3 mA however much of the 1.08 V supply the thresholds take. The Q inverters drive the opposite output, so the upper sideband adds and the lower one cancels. The mixer and the pre-PA are drawn as one cell, tx_core, by a klayout.db script, and every chain bench simulates its extraction. A pseudo-differential cascode PA driver, behind its own series inductors, drives the load. A bias tree mirrors the 50 uA reference to every stage and powers each stage down with stacked off devices. The wake-up sequencer is SystemVerilog. It gates its own clock at the pin, so nothing toggles while the IP is off.
+The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They drive a voltage-mode double-balanced passive mixer of NMOS switches, one quad for I and one for Q. Each of the four mixer outputs reaches the pre-PA through a 2 nH series inductor. The pre-PA is four resistive-feedback inverters with split gates. The NMOS gate is AC-coupled and self-biased through a 2 kohm feedback resistor, and the PMOS gate is AC-coupled from the same input and biased from a diode that the bias tree feeds, so each inverter carries about 3 mA however much of the 1.08 V supply the thresholds take. The Q inverters drive the opposite output, so the upper sideband adds and the lower one cancels. The mixer and the pre-PA are drawn as one cell, tx_core, by a klayout.db script, and every chain bench simulates its extraction. A pseudo-differential cascode PA driver, behind its own series inductors, drives the load. A bias tree mirrors the 50 uA reference to every stage and powers each stage down with stacked off devices. The wake-up sequencer is SystemVerilog. It gates its own clock at the pin, so nothing toggles while the IP is off, and it goes through the stock OpenROAD flow. A real-number SystemVerilog model of the chain, whose parameters come from block runs of the same corner, stands in for the transistors in chip-level simulation. The datasheet is in doc.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone with an empty HOME, which runs `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer is in the transmit, wake-up and power-down runs.
+The figures below come from one run of `.ci/run` on commit 35bd561, in a fresh clone with an empty HOME, which runs `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit and wake-up runs, and as its synthesized kit cells in the power-down run. The model rows come from the model, built at each corner from block runs with the core extracted.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The figures below come from one run of `.ci/run` in a fresh clone with an empty 
 | PA bottom device, Vds less Vdsat at the operating point (mV), own row | at least 50 | 216 | 79 | 349 | met |
 | unwanted sideband, worst of 30 mismatch samples (dBc) | at most -28 | -39.4 | | | met |
 | envelope within 1 dB after enable, with the sequencer (ns) | at most 150 | 107.7 | 112.5 | 98.4 | met |
-| power-down current (uA), analog blocks only | at most 5 | | | 1.94 | met |
+| power-down current (uA), with the synthesized sequencer | at most 5 | | | 2.43 | met |
 | active power, 5 GHz LO (mW) | at most 64 | 57.1 | | | met |
 | whole chain with the sequencer, gain at 1 GHz LO (dB) | at least 8 | 15.35 | 14.70 | 14.13 | met |
 | enable to ready, enable 1 ns after a rising clk edge (ns), own row | 118 to 121 | 119.2 | 119.2 | 119.1 | met |
@@ -37,13 +37,18 @@ The figures below come from one run of `.ci/run` in a fresh clone with an empty 
 | pre-PA start-up from either rail (ns) | at most 150 | 55.9 | 63.7 | 47.9 | met |
 | LO feedthrough, worst of 30 samples (dBc), stretch | at most -35 | -29.8 | | | open |
 | gain at 6 GHz less gain at 2 GHz (dB), stretch | -6 to 6 | 0.54 | -1.01 | 1.12 | met |
-| model agreement, sequencer bench, reset test and flow | | | | | not built |
+| model gain at 2 GHz against the transistors, magnitude of the difference (dB) | at most 1 | 0.16 | 0.37 | 0.05 | met |
+| model gain at 2 GHz (dB), own row | at least 8 | 13.32 | 12.53 | 12.26 | met |
+| sequencer testbench around the model, failures | 0 | 0 | | | met |
+| sequencer outputs unknown after reset | 0 | 0 | | | met |
+| sequencer routing violations in the stock flow | 0 | 0 | | | met |
+| sequencer worst slack at slow and at fast, 5 % derate (ns) | at least 0 | | 0.337 | 0.139 | met |
 
-`signoff/tx_core.toml` passes on its own (SIGNOFF PASS): the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Its planted fault `en_via_left_out` (a via left out of the layout) fails LVS, and the planted circuit fault `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row. The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. In the power-down run the sequencer is d_cosim on a supply of its own, so that figure leaves out the sequencer's own leakage. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench), it guards the clock gate's phase, and the planted fault `and_clock_gate` (an AND-type gate) must fail it.
+Both configurations end with SIGNOFF PASS. `signoff/tx_core.toml` holds the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Four planted faults are caught: `en_via_left_out` (a via left out of the layout) fails LVS, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, and `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench. The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
 
-The chain's gain and compression were also run once at the crossings of the specification's ranges (`make crossings`, see `doc/crossings.rst`). The gain holds at least 8 dB at every crossing, the lowest being 8.85 dB at ss MOS, 1.08 V and 85 C with best-case passives.
+The chain's gain and compression were also run once at the crossings of the specification's ranges (`make crossings`, see the Crossings document in doc). The gain holds at least 8 dB at every crossing, the lowest being 8.85 dB at ss MOS, 1.08 V and 85 C with best-case passives.
 
-Rows marked open stand in `signoff/pending` with their reason.
+Rows marked open stand in `signoff/pending` with their reason. The datasheet has the same figures with the model's curves, the wake-up envelope and the power by block.
 
 ## Interface
 
@@ -86,7 +91,7 @@ On disable, ready and pa_en fall first, then lo_en and then bias_en, one clock a
 
 ## Use
 
-The project needs the `signoff` command (the sign-off tool of this machine), ngspice 45 with its Icarus d_cosim plug-in, Icarus Verilog, Yosys, KLayout with the kit's PCells, Magic and Netgen (which `signoff` calls for extraction and LVS), the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with numpy, scipy and pytest. `.ci/run` installs what can be installed and fails on a missing tool.
+The project needs the `signoff` command (the sign-off tool of this machine), ngspice 45 with its Icarus d_cosim plug-in, Icarus Verilog, Yosys, KLayout with the kit's PCells, Magic and Netgen (which `signoff` calls for extraction and LVS), the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `FLOW_HOME` (its ihp-sg13g2 platform), and Python 3 with numpy, scipy and pytest. `.ci/run` installs what can be installed and fails on a missing tool. The datasheet's plots also need matplotlib, which CI does not use.
 
 | command | does |
 |---|---|
@@ -94,9 +99,14 @@ The project needs the `signoff` command (the sign-off tool of this machine), ngs
 | `make layout` | draws the core into `build/layout/tx_core.gds` (`make layout-picture` remakes `doc/tx_core_layout.png`) |
 | `make check` | the measurement tests, then draws the core, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
 | `make crossings` | block benches and the chain's gain and compression at the crossings, once, outside CI (about 20 minutes on 8 cores) |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its slack at slow and fast |
+| `make sequencer-cells` | the synthesized sequencer as a SPICE subcircuit of kit cells, for the power-down bench |
+| `make model-parameters` | the model bench at typical, written to `model/upconverter_model_tt.txt` for the sequencer's testbench |
+| `make model-sweeps` | the model bench at each corner into `build/model`, then the model's gain from 0.1 to 6 GHz and its AM-AM and AM-PM |
+| `make datasheet-plots` | the datasheet's plots from `build/model` and the last `make check` |
 | `signoff sim signoff/upconverter.toml BENCH --corner tt` | one bench at one corner while designing |
 
-The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which is the state of the upconverter's configuration until the model and the sequencer's flow are built.
+The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed stands in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -105,7 +115,9 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | netlist | one block a file: bias_tree, lo_buffer, tx_core (mixer and pre-PA, with the small subcircuits it is built from), pa_driver, inductor, and the analog top iq_upconverter |
 | layout | tx_core.py, the klayout.db script of the core |
 | rtl | wake_sequencer.sv |
-| bench | the ngspice testbenches, their shared sources and loads, the d_cosim wrapper of the sequencer, bench/measure (Python), and the crossings run (bench/blocks, bench/crossings.toml, bench/crossings.py) |
+| model | upconverter_model.sv, the real-number model, and its typical parameters |
+| flow | the stock-flow configuration, constraints and scripts of the sequencer, and the generator of its cell netlist |
+| bench | the ngspice testbenches, their shared sources and loads, the d_cosim wrapper of the sequencer, bench/measure (Python), the model bench (bench/model), the sequencer's Icarus testbenches (bench/logic), and the crossings run (bench/blocks, bench/crossings.toml, bench/crossings.py) |
 | signoff | the two configurations, the copied limits and the pending list |
 | tests | pytest of the measurement code, with its synthesized inputs in tests/cases, and the planted faults in tests/faults |
-| doc | design review, design notes, the crossings and a picture of the core's layout |
+| doc | datasheet, design review, design notes, the crossings, the plots and the script that makes them |
