@@ -50,3 +50,22 @@ Rclk source clk 50
 Vrst source 0 pulse({vdd} 0 1n 100p 100p 4n 1)
 Rrst source rst_n 50
 .ends reset_source
+
+* receive input, 100 ohm differential source with no DC
+* amp is the differential open-circuit amplitude
+.subckt receive_source rf_p rf_n amp=0.01 frf=2.2e9
+Vp sp 0 sin(0 {amp/2} {frf})
+Vn sn 0 sin(0 {-amp/2} {frf})
+Rp sp rf_p 50
+Rn sn rf_n 50
+.ends receive_source
+
+* receive baseband load, 1 pF a pin and 20 kohm across each pair
+.subckt baseband_load rx_ip rx_in rx_qp rx_qn
+Cip rx_ip 0 1p
+Cin rx_in 0 1p
+Cqp rx_qp 0 1p
+Cqn rx_qn 0 1p
+Ri rx_ip rx_in 20k
+Rq rx_qp rx_qn 20k
+.ends baseband_load

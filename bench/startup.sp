@@ -19,8 +19,11 @@ Xiref iref iref_source
 * enable from a bench buffer, 100 ps edge
 Ven enable_source 0 pulse(0 {vdd} 50p 100p 100p 1 2)
 Ren enable_source enable 50
-Xdut vdd 0 bb_ip bb_in bb_qp bb_qn lo_ip lo_in lo_qp lo_qn iref enable enable enable out_p out_n iq_upconverter
+Xdut vdd 0 bb_ip bb_in bb_qp bb_qn lo_ip lo_in lo_qp lo_qn iref enable enable enable enable out_p out_n
++ rf_p rf_n rx_ip rx_in rx_qp rx_qn iq_upconverter
 Xload out_p out_n output_load
+Xrf rf_p rf_n receive_source amp=0
+Xrx rx_ip rx_in rx_qp rx_qn baseband_load
 
 * inverter gates and outputs start at one rail, overriding the power-down state
 .ic v(xdut.xcore.gate_ip)={rail_fraction*vdd} v(xdut.xcore.gate_in)={rail_fraction*vdd}

@@ -1,9 +1,11 @@
 * Bias tree, iref mirrored to the LO buffer and PA driver diodes
-.subckt bias_tree vdd vss iref en ib_loi ib_loq ib_pa ib_pre
+.subckt bias_tree vdd vss iref en tx_en ib_loi ib_loq ib_pa ib_pre ib_rx
 
 * enable
 XMinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static load
 XMinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static load
+XMtxn txb tx_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; minimum, static load
+XMtxp txb tx_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; minimum, static load
 
 * reference diode, 50 uA
 * Every NMOS unit is a self-cascode, long bottom and short top. The resistor
@@ -37,17 +39,20 @@ XMp3a p3m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
 XMp3b ib_pa pbias p3m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
 XMp4a p4m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
 XMp4b ib_pa pbias p4m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
+XMp6a p6m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
+XMp6b ib_rx pbias p6m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
 
-* pre-PA sink, 450 uA, through a mirror of its own
+* pre-PA sink, 450 uA, through a mirror of its own, on with tx_en
 * The pre-PA diode leaves its sink as little as 0.28 V at slow, too little for a
 * self-cascode unit, so one PMOS unit feeds long, wide NMOS of low overdrive.
+* With tx_en low the unit's 100 uA goes to ground through the gate pull-down.
 XMp5a p5m pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; same as diode
 XMp5b nd pbias p5m vdd sg13_lv_pmos w=100u l=0.3u ng=10 ; same as diode
 XMnd nd nd ndsw vss sg13_lv_nmos w=20u l=1u ng=2 ; two units of 50 uA
-XMndsw ndsw en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; copy of the sink switch
+XMndsw ndsw tx_en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; copy of the sink switch
 XMns ib_pre nd nsw vss sg13_lv_nmos w=90u l=1u ng=9 ; nine units
-XMnsw nsw en vss vss sg13_lv_nmos w=45u l=0.13u ng=9 ; stacks the off sink, 5 um a unit
-XMnp nd enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds the mirror gate
+XMnsw nsw tx_en vss vss sg13_lv_nmos w=45u l=0.13u ng=9 ; stacks the off sink, 5 um a unit
+XMnp nd txb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds the mirror gate
 
 * power-down
 XMpu pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; lifts PMOS gates
@@ -61,4 +66,6 @@ Cwloi ib_loi vss 15f
 Cwloq ib_loq vss 15f
 Cwpa ib_pa vss 20f
 Cwpre ib_pre vss 20f
+Cwrx ib_rx vss 15f
+Cwtx tx_en vss 10f
 .ends bias_tree

@@ -7,9 +7,10 @@ import numpy as np
 
 from record import MeasurementError
 from spectrum import db
-from tones import gain
+from tones import gain, receive_gain
 
 LOAD_OHM = 100
+SOURCE_OHM = 100
 
 
 def probe_at_minimum(record, probes, f_bb, periods):
@@ -37,8 +38,11 @@ def mean_difference(record, high, low, f_bb, periods):
     return np.trapezoid(difference, time) / (time[-1] - time[0])
 
 
-def compression(steps, f_lo, f_bb, periods, probes=(), headroom=None):
+def compression(steps, f_lo, f_bb, periods, probes=(), headroom=None, receive=False):
     """steps holds (input amplitude in V, record), in any order.
+
+    With receive, the steps are the receive source's open-circuit amplitude, the gain
+    is the receive gain, and the point is given as the source's available power.
 
     probes name record columns that are reported at the 1 dB point, read where the
     first of them is lowest, for example a device's Vds and its Vdsat. headroom names
@@ -53,7 +57,8 @@ def compression(steps, f_lo, f_bb, periods, probes=(), headroom=None):
         raise MeasurementError("two steps share one amplitude")
 
     inputs = np.array([db(amplitude) for amplitude in amplitudes])
-    gains = np.array([gain(record, f_lo, f_bb, amplitude, periods)
+    gain_of = receive_gain if receive else gain
+    gains = np.array([gain_of(record, f_lo, f_bb, amplitude, periods)
                       for amplitude, record in steps])
 
     # small-signal gain
@@ -78,12 +83,15 @@ def compression(steps, f_lo, f_bb, periods, probes=(), headroom=None):
     input_db = inputs[lower] + fraction * (inputs[upper] - inputs[lower])
     output_db = input_db + target
     op1db = output_db - 10 * math.log10(2 * LOAD_OHM) + 30
+    available_dbm = input_db - 10 * math.log10(8 * SOURCE_OHM) + 30
     if probes:
         below = probe_at_minimum(steps[lower][1], probes, f_bb, periods)
         above = probe_at_minimum(steps[upper][1], probes, f_bb, periods)
         at_point = below + fraction * (above - below)
         readings = ", ".join(f"{name} {value:.3f}" for name, value in zip(probes, at_point))
         print(f"at the 1 dB point: {readings}", file=sys.stderr)
+    if receive:
+        return [("rx_ip1db_dbm", available_dbm), ("rx_gain_ss_db", gain_ss)]
     figures = [("op1db_dbm", op1db), ("gain_ss_db", gain_ss)]
     if headroom:
         high, low = headroom

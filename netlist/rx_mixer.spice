@@ -1,0 +1,75 @@
+* Receive mixer, passive IQ with 25 % windows from the 50 % LO lines
+.subckt rx_mixer vdd vss en ib rf_p rf_n lo_ip lo_in lo_qp lo_qn rx_ip rx_in rx_qp rx_qn
+
+* input coupling
+* 3.75 pF keeps the 0.1 GHz point within a few tenths of a dB of 2 GHz
+* against the bias resistors, and still precharges well before lo_en.
+XCp rf_p sw_p cap_cmim w=50u l=50u
+XCn rf_n sw_n cap_cmim w=50u l=50u
+XRbp cm sw_p vss rppd w=1u l=3.7u b=0 ; about 1 kohm
+XRbn cm sw_n vss rppd w=1u l=3.7u b=0 ; about 1 kohm
+
+* switches, each branch open only while both of its gates are high
+* The device whose edge opens the window sits on the input side in every
+* branch. A fixed order (I always at the input) leaves the I and Q windows
+* unlike, and the image was -26.6 dBc at slow with no mismatch at all.
+* quarter 0, loi_p and loq_n, to the I pins
+XA0p sw_p lo_ip a0p vss sg13_lv_nmos w=16u l=0.13u ng=4
+XB0p a0p lo_qn rx_ip vss sg13_lv_nmos w=16u l=0.13u ng=4
+XA0n sw_n lo_ip a0n vss sg13_lv_nmos w=16u l=0.13u ng=4
+XB0n a0n lo_qn rx_in vss sg13_lv_nmos w=16u l=0.13u ng=4
+* quarter 1, loq_p and loi_p, to the Q pins crossed, so rx_i + j rx_q turns at +f_BB
+XA1p sw_p lo_qp a1p vss sg13_lv_nmos w=16u l=0.13u ng=4
+XB1p a1p lo_ip rx_qn vss sg13_lv_nmos w=16u l=0.13u ng=4
+XA1n sw_n lo_qp a1n vss sg13_lv_nmos w=16u l=0.13u ng=4
+XB1n a1n lo_ip rx_qp vss sg13_lv_nmos w=16u l=0.13u ng=4
+* quarter 2, loi_n and loq_p, to the I pins crossed
+XA2p sw_p lo_in a2p vss sg13_lv_nmos w=16u l=0.13u ng=4
+XB2p a2p lo_qp rx_in vss sg13_lv_nmos w=16u l=0.13u ng=4
+XA2n sw_n lo_in a2n vss sg13_lv_nmos w=16u l=0.13u ng=4
+XB2n a2n lo_qp rx_ip vss sg13_lv_nmos w=16u l=0.13u ng=4
+* quarter 3, loq_n and loi_n, to the Q pins
+XA3p sw_p lo_qn a3p vss sg13_lv_nmos w=16u l=0.13u ng=4
+XB3p a3p lo_in rx_qp vss sg13_lv_nmos w=16u l=0.13u ng=4
+XA3n sw_n lo_qn a3n vss sg13_lv_nmos w=16u l=0.13u ng=4
+XB3n a3n lo_in rx_qn vss sg13_lv_nmos w=16u l=0.13u ng=4
+
+* enable
+XMinvn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMinvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* common mode, the LO's mid level less one switch threshold
+* The LO lines sum to 2 vdd less the tail current times one load, whatever the
+* split, so a load copy 34 times longer with a unit of the tail's current sits at
+* the mid level. The follower takes one threshold off it with the switches' body
+* bias, which leaves on and off switches about half the LO swing from threshold.
+XMd tgate tgate dsw vss sg13_lv_nmos w=4u l=0.3u ng=1 ; the LO tail's unit
+XMds dsw en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as in the LO tail
+XMr mid tgate rsw vss sg13_lv_nmos w=4u l=0.3u ng=1 ; one tail unit
+XMrs rsw en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as in the LO tail
+XRr top mid vss rppd w=1u l=18.7u b=0 ; 34 LO loads, about 5.1 kohm
+XMrt top enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; opens the copy in power-down
+XMf vdd mid cm vss sg13_lv_nmos w=20u l=0.13u ng=4 ; low overdrive, near threshold
+XMfs cm tgate fsw vss sg13_lv_nmos w=4u l=0.3u ng=1 ; follower sink, one unit
+XMfss fsw en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as in the LO tail
+XCcm cm vss cap_cmim w=30u l=30u ; holds cm against the switches' kick
+
+* power-down, every node to ground
+XMpu ib en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks ib at vdd
+XMsw tgate enb ib vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; opens the ib path
+XMpd tgate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds the unit gates
+XMpm mid enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds the follower gate
+XMpc cm enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; grounds cm and, through the switches, the pins
+
+* estimated wire loads, to be removed once the block is drawn
+Cwlip lo_ip vss 30f
+Cwlin lo_in vss 30f
+Cwlqp lo_qp vss 30f
+Cwlqn lo_qn vss 30f
+Cwsp sw_p vss 20f
+Cwsn sw_n vss 20f
+Cwip rx_ip vss 10f
+Cwin rx_in vss 10f
+Cwqp rx_qp vss 10f
+Cwqn rx_qn vss 10f
+.ends rx_mixer
