@@ -235,3 +235,40 @@ fast, against 1.92 uA before. The 90 um sink had its gate grounded but the whole
 across it at 85 C. A switch of 5 um a unit now stacks it when off, with a copy in its
 diode so that the mirror still matches, and ``powerdown`` gives 1.94 uA at fast.
 
+
+Receive gain lost to charge sharing in plain quads
+--------------------------------------------------
+
+A scratch copy of the receive mixer with two plain 50 % quads (eight 16 um switches,
+and eight more hanging off the LO lines with one side open so that each line carried
+the same gate) gave -7.42 dB of receive gain at tt and -7.99 dB at slow in the
+``gain_2g`` deck, against -3.52 and -3.04 dB for the 25 % branches of the same size.
+In a plain quad each input node always reaches one I pin and one Q pin. At every
+quarter boundary the pin that joins arrives with the opposite sign, and the two 1 pF
+pins share their charge through the switches before the source can recharge them.
+The mixer now uses 25 % windows, each branch an I-gated switch in series with a
+Q-gated one, so no two pins ever meet.
+
+Receive image sign
+------------------
+
+The first receive netlist sent rf_p to rx_qp in the quarter where lo_i and lo_q are
+both high. With lo_q lagging lo_i, that makes rx_i + j rx_q turn at -f_BB for an input
+at f_LO + f_BB, so the wanted tone would have read as the image. The Q pins are now
+crossed in quarters 1 and 3, and the ``gain_2g`` deck reads the image at -83 dBc at tt
+with no mismatch. A slip of one gate onto the wrong Q line gives -15 dBc (the planted
+fault ``rx_gate_slip``), so the project holds the image without mismatch at every
+corner as its own row, beside the 30-sample row at typical.
+
+Receive noise figure over its limit at fast
+-------------------------------------------
+
+The first cut (16 um switches, 1 kohm bias resistors) gave a noise figure estimate of
+10.07 dB at fast in ``receive_noise``, against 7.85 dB at tt. The estimate holds the
+quarter-0 switches on, so the two series switches of each side sit in the signal path.
+The run's noise summary put about 79 % of the added noise at the output in those four
+switches, 17 % in the bias resistors and 5 % in the 20 kohm load. At fast the switches
+have the least gate drive and the highest temperature. With 20 um switches the same
+bench gave 9.40 dB, and with 2 kohm bias resistors as well 8.74 dB at fast, 6.66 dB at
+tt and 4.84 dB at slow. The wider switches cost 0.09 dB of transmit gain at slow and
+85 C (8.97 to 8.89 dB), so we stopped at 20 um.

@@ -2,37 +2,39 @@
 .subckt rx_mixer vdd vss en ib rf_p rf_n lo_ip lo_in lo_qp lo_qn rx_ip rx_in rx_qp rx_qn
 
 * input coupling
-* 3.75 pF keeps the 0.1 GHz point within a few tenths of a dB of 2 GHz
-* against the bias resistors, and still precharges well before lo_en.
+* 3.75 pF against the 2 kohm bias resistors keeps the 0.1 GHz point within
+* 0.6 dB of 2 GHz. 1 kohm precharged faster but cost 0.65 dB of noise at fast.
 XCp rf_p sw_p cap_cmim w=50u l=50u
 XCn rf_n sw_n cap_cmim w=50u l=50u
-XRbp cm sw_p vss rppd w=1u l=3.7u b=0 ; about 1 kohm
-XRbn cm sw_n vss rppd w=1u l=3.7u b=0 ; about 1 kohm
+XRbp cm sw_p vss rppd w=1u l=7.4u b=0 ; about 2 kohm, shunt noise
+XRbn cm sw_n vss rppd w=1u l=7.4u b=0 ; about 2 kohm, shunt noise
 
 * switches, each branch open only while both of its gates are high
+* 20 um each, 80 um of gate a LO line. 16 um left the held-switch noise
+* figure at 10.1 dB at fast, and each added um costs transmit gain at slow.
 * The device whose edge opens the window sits on the input side in every
 * branch. A fixed order (I always at the input) leaves the I and Q windows
 * unlike, and the image was -26.6 dBc at slow with no mismatch at all.
 * quarter 0, loi_p and loq_n, to the I pins
-XA0p sw_p lo_ip a0p vss sg13_lv_nmos w=16u l=0.13u ng=4
-XB0p a0p lo_qn rx_ip vss sg13_lv_nmos w=16u l=0.13u ng=4
-XA0n sw_n lo_ip a0n vss sg13_lv_nmos w=16u l=0.13u ng=4
-XB0n a0n lo_qn rx_in vss sg13_lv_nmos w=16u l=0.13u ng=4
+XA0p sw_p lo_ip a0p vss sg13_lv_nmos w=20u l=0.13u ng=5
+XB0p a0p lo_qn rx_ip vss sg13_lv_nmos w=20u l=0.13u ng=5
+XA0n sw_n lo_ip a0n vss sg13_lv_nmos w=20u l=0.13u ng=5
+XB0n a0n lo_qn rx_in vss sg13_lv_nmos w=20u l=0.13u ng=5
 * quarter 1, loq_p and loi_p, to the Q pins crossed, so rx_i + j rx_q turns at +f_BB
-XA1p sw_p lo_qp a1p vss sg13_lv_nmos w=16u l=0.13u ng=4
-XB1p a1p lo_ip rx_qn vss sg13_lv_nmos w=16u l=0.13u ng=4
-XA1n sw_n lo_qp a1n vss sg13_lv_nmos w=16u l=0.13u ng=4
-XB1n a1n lo_ip rx_qp vss sg13_lv_nmos w=16u l=0.13u ng=4
+XA1p sw_p lo_qp a1p vss sg13_lv_nmos w=20u l=0.13u ng=5
+XB1p a1p lo_ip rx_qn vss sg13_lv_nmos w=20u l=0.13u ng=5
+XA1n sw_n lo_qp a1n vss sg13_lv_nmos w=20u l=0.13u ng=5
+XB1n a1n lo_ip rx_qp vss sg13_lv_nmos w=20u l=0.13u ng=5
 * quarter 2, loi_n and loq_p, to the I pins crossed
-XA2p sw_p lo_in a2p vss sg13_lv_nmos w=16u l=0.13u ng=4
-XB2p a2p lo_qp rx_in vss sg13_lv_nmos w=16u l=0.13u ng=4
-XA2n sw_n lo_in a2n vss sg13_lv_nmos w=16u l=0.13u ng=4
-XB2n a2n lo_qp rx_ip vss sg13_lv_nmos w=16u l=0.13u ng=4
+XA2p sw_p lo_in a2p vss sg13_lv_nmos w=20u l=0.13u ng=5
+XB2p a2p lo_qp rx_in vss sg13_lv_nmos w=20u l=0.13u ng=5
+XA2n sw_n lo_in a2n vss sg13_lv_nmos w=20u l=0.13u ng=5
+XB2n a2n lo_qp rx_ip vss sg13_lv_nmos w=20u l=0.13u ng=5
 * quarter 3, loq_n and loi_n, to the Q pins
-XA3p sw_p lo_qn a3p vss sg13_lv_nmos w=16u l=0.13u ng=4
-XB3p a3p lo_in rx_qp vss sg13_lv_nmos w=16u l=0.13u ng=4
-XA3n sw_n lo_qn a3n vss sg13_lv_nmos w=16u l=0.13u ng=4
-XB3n a3n lo_in rx_qn vss sg13_lv_nmos w=16u l=0.13u ng=4
+XA3p sw_p lo_qn a3p vss sg13_lv_nmos w=20u l=0.13u ng=5
+XB3p a3p lo_in rx_qp vss sg13_lv_nmos w=20u l=0.13u ng=5
+XA3n sw_n lo_qn a3n vss sg13_lv_nmos w=20u l=0.13u ng=5
+XB3n a3n lo_in rx_qn vss sg13_lv_nmos w=20u l=0.13u ng=5
 
 * enable
 XMinvn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -41,8 +43,9 @@ XMinvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * common mode, the LO's mid level less one switch threshold
 * The LO lines sum to 2 vdd less the tail current times one load, whatever the
 * split, so a load copy 34 times longer with a unit of the tail's current sits at
-* the mid level. The follower takes one threshold off it with the switches' body
-* bias, which leaves on and off switches about half the LO swing from threshold.
+* the mid level. The copy's unit runs at a larger Vds than the tail, so it sits
+* 40 to 110 mV low. The follower takes about one threshold off it, which puts cm
+* near 0.21, 0.05 and 0.41 V at tt, slow and fast, tracking the LO low level.
 XMd tgate tgate dsw vss sg13_lv_nmos w=4u l=0.3u ng=1 ; the LO tail's unit
 XMds dsw en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; as in the LO tail
 XMr mid tgate rsw vss sg13_lv_nmos w=4u l=0.3u ng=1 ; one tail unit
