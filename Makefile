@@ -79,3 +79,11 @@ crossings:
 .PHONY: datasheet-plots
 datasheet-plots:
 	$(PYTHON) doc/plots.py --model build/model --run build/signoff/upconverter
+
+# supply current of each block at 5 GHz LO and typical, for the datasheet
+.PHONY: power-blocks
+power-blocks: layout
+	mkdir -p build/power_blocks
+	signoff sim bench/power_blocks.toml power_blocks --corner tt --out build/power_blocks/sim \
+	  > build/power_blocks/figures.txt
+	cat build/power_blocks/figures.txt

@@ -18,13 +18,13 @@ OUT = Path("build/crossings")
 
 # figures tabulated for each bench, in order
 FIGURES = {
-    "bias_tree": ["i_loi_ua", "i_loq_ua", "i_pa_ua", "i_pre_ua", "pre_sink_headroom_mv", "settle_ns"],
+    "bias_tree": ["i_loi_ua", "i_loq_ua", "i_pa_ua", "i_pre_ua", "i_rx_ua", "pre_sink_headroom_mv", "settle_ns"],
     "lo_buffer": ["lo_high_v", "lo_low_v", "lo_swing_v"],
     "held_chain": ["gate_on_v", "gate_off_v", "ron_ohm", "roff_kohm", "mixer_path_2g_db",
                    "i_inverter_ma", "sum_level_v", "pre_gain_100m_db", "pre_gain_2g_db",
                    "pre_gain_5g_db", "i_pa_ma", "pa_headroom_mv", "pa_gain_2g_db"],
-    "gain_2g": ["gain_db"],
-    "compression": ["op1db_dbm", "gain_ss_db", "headroom_mv"],
+    "gain_2g": ["gain_db", "rx_gain_db", "rx_image_dbc"],
+    "compression": ["op1db_dbm", "gain_ss_db", "headroom_mv", "rx_ip1db_dbm", "rx_gain_ss_db"],
 }
 
 LONG = ("compression", "gain_2g")

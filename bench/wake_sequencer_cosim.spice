@@ -1,6 +1,6 @@
 * Wake-up sequencer RTL in d_cosim, with kit buffer cells at its pins
 
-.subckt wake_sequencer_cosim vdd vss clk rst_n enable bias_en lo_en pa_en ready
+.subckt wake_sequencer_cosim vdd vss clk rst_n enable rx_only bias_en lo_en tx_en pa_en ready
 
 * Input pins
 * The clock buffer switches with clk while the sequencer idles, so this subcircuit draws
@@ -9,21 +9,24 @@
 xclk_buffer clk_buffered clk vdd vss sg13g2_buf_1
 xreset_buffer reset_buffered rst_n vdd vss sg13g2_buf_1
 xenable_buffer enable_buffered enable vdd vss sg13g2_buf_1
-ainputs [%vd clk_buffered vss %vd reset_buffered vss %vd enable_buffered vss]
-+ [clk_digital reset_digital enable_digital] pin_reader
+xmode_buffer mode_buffered rx_only vdd vss sg13g2_buf_1
+ainputs [%vd clk_buffered vss %vd reset_buffered vss %vd enable_buffered vss
++ %vd mode_buffered vss] [clk_digital reset_digital enable_digital mode_digital] pin_reader
 
 * Sequencer
-asequencer [clk_digital reset_digital enable_digital]
-+ [bias_digital lo_digital pa_digital ready_digital] sequencer_rtl
+asequencer [clk_digital reset_digital enable_digital mode_digital]
++ [bias_digital lo_digital tx_digital pa_digital ready_digital] sequencer_rtl
 
 * Output pins
-aoutputs [bias_digital lo_digital pa_digital ready_digital]
-+ [%vd bias_drive vss %vd lo_drive vss %vd pa_drive vss %vd ready_drive vss] pin_driver
+aoutputs [bias_digital lo_digital tx_digital pa_digital ready_digital]
++ [%vd bias_drive vss %vd lo_drive vss %vd tx_drive vss %vd pa_drive vss %vd ready_drive vss]
++ pin_driver
 
 * buf_4 drives the switch gates of an enable with edges of about 0.65 ns into 300 fF
 * at the slow corner, where buf_1 takes 2.5 ns.
 xbias_buffer bias_en bias_drive vdd vss sg13g2_buf_4
 xlo_buffer lo_en lo_drive vdd vss sg13g2_buf_4
+xtx_buffer tx_en tx_drive vdd vss sg13g2_buf_4
 xpa_buffer pa_en pa_drive vdd vss sg13g2_buf_4
 xready_buffer ready ready_drive vdd vss sg13g2_buf_4
 

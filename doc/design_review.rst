@@ -211,3 +211,67 @@ typical, and compression at slow MOS with best-case passives. It noted that the 
 pin sits near 0.8 V (0.81 V in the scratch run at slow), so a reference source on a
 1.08 V supply has under 0.3 V of compliance, and the datasheet must state that.
 
+
+Review of the receive mode
+--------------------------
+
+The receive mode adds a passive IQ mixer on the LO buffer outputs and a receive-only
+mode in the sequencer. Its plan was reviewed by one fresh reviewer before design, by
+reading the specification, the plan and the landed netlists, with one probe run of the
+landed design for the LO load. It found five faults, and the plan was fixed before any
+design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - A plain 50 % quad into the 1 pF pins: at every quarter boundary an I pin and a
+       Q pin of opposite sign meet on the input node and share their charge, and the
+       pins average about 0.32 of the source (-9.8 dB at 2 GHz against the -6 dB row).
+     - high
+     - 25 % windows from the 50 % LO lines, each branch an I-gated switch in series
+       with a Q-gated one, the device whose edge opens the window on the input side.
+     - ``rx_gain`` at every corner (``gain_2g``); the scratch plain-quad run in the
+       design notes (-7.4 dB at tt, -8.0 dB at slow, against -3.5 and -3.0 dB).
+   * - 19
+     - With rx_only passing the synchronizer alone, its flops keep sampling 1 after
+       enable falls, busy never clears, the clock runs and bias_en stays high (about
+       1 mA in power-down).
+     - high
+     - The synchronizer carries enable AND rx_only, and busy counts its flops.
+     - ``logic`` (disable with rx_only high and with rx_only toggling during shutdown,
+       busy, gated clock and bias_en low within five clocks); ``powerdown_rx_only`` at
+       fast.
+   * - 20
+     - Coupling capacitors of 16 to 20 pF charged through 20 kohm ties settle in about
+       180 ns, so at fast the common mode is at 113 mV of 0.2 V at 150 ns and the output
+       is 2 dB short.
+     - high
+     - 3.75 pF coupling with 2 kohm bias resistors from a follower, on with bias_en, so
+       the switched side and the pins (through the switches, all on while the LO is
+       parked high) are precharged before lo_en.
+     - ``receive_settle`` at every corner (``rx_settle``), which prints the switched
+       side's common mode at lo_en and 150 ns after enable.
+   * - 21
+     - With a fixed 0.2 V common mode the off switches sit near threshold at fast,
+       where the LO low level is 0.52 V, and the 1 dB point comes near -10 dBm.
+     - high
+     - The common mode tracks the LO: a copy of the LO mid level less one follower Vgs,
+       0.21, 0.05 and 0.41 V at tt, slow and fast.
+     - ``rx_compression`` at every corner (``compression``), whose log gives the
+       switches' worst margin, on-switch drive and off-switch margin at the 1 dB point.
+       The fast and slow corners are the crossings the finding names.
+   * - 22
+     - The receive gain is taken against an open-circuit source, so a 20 dB pad into
+       the high-impedance receive input passes -14.1 dB, not -20 dB, and a -18 dB
+       loopback limit would pass with the receive gain 6 dB under its own limit.
+     - low
+     - Limit -12 dB (8 - 14.1 - 6).
+     - ``loopback`` at every corner, which prints the pad's own ratio (``pad_db``) and
+       the loaded transmit gain (``tx_loaded_db``) beside the loopback.

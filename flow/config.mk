@@ -23,9 +23,11 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Liberty's fanout limit of 8 binds the clock tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 binds the clock tree too. CTS balances an odd cluster
+# with a dummy inverter whose output is left open, a driver that no parasitics can
+# annotate, so dummy loads are turned off. CTS_ARGS replaces the stock CTS arguments.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -dont_use_dummy_load
 
 # The platform's tracks miss the cells' grid, so they are laid on it here.
 export MAKE_TRACKS = $(SEQUENCER_FLOW)/tracks.tcl

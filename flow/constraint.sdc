@@ -6,11 +6,11 @@ current_design wake_sequencer
 create_clock -name clk -period 20 [get_ports clk]
 set_input_transition 0.1 [all_inputs]
 
-# enable goes through the two-flop synchronizer, and its edge into the clock gate can
-# only clock the first synchronizer flop early. rst_n is released while enable is low,
-# when the gated clock rests high with no edges, so no recovery or removal check
-# applies. Neither has a timing relation to clk.
-set_false_path -from [get_ports {enable rst_n}]
+# enable and rx_only go through the two-flop synchronizers, and the enable edge into the
+# clock gate can only clock the first synchronizer flops early. rst_n is released while
+# enable is low, when the gated clock rests high with no edges, so no recovery or
+# removal check applies. None of them has a timing relation to clk.
+set_false_path -from [get_ports {enable rx_only rst_n}]
 
 # The OR gate's enable (clock_gate/B) comes from busy, launched by a gated_clk edge
 # while clk is high. It must settle before clk falls and hold until clk rises again,

@@ -9,7 +9,8 @@ from pathlib import Path
 import orfs
 from orfs import FlowError
 
-PORTS = ["clk", "rst_n", "enable", "bias_en", "lo_en", "pa_en", "ready", "VDD", "VSS"]
+PORTS = ["clk", "rst_n", "enable", "rx_only", "bias_en", "lo_en", "tx_en", "pa_en", "ready", "VDD",
+         "VSS"]
 SUPPLIES = {"VDD": "VDD", "VSS": "VSS"}
 
 YOSYS_SCRIPT = """\

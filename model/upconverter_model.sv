@@ -4,7 +4,7 @@
 // sideband's complex envelope is the baseband times the mixer conversion at the LO
 // frequency and the small-signal responses of the held mixer path, the pre-PA and the
 // PA at the sideband frequency, bent by the AM-AM and AM-PM curves of the back end and
-// scaled by the wake-up of each enable. Every curve comes from block simulations of
+// scaled by the wake-up of each enable, tx_en waking the pre-PA. Every curve comes from block simulations of
 // one corner, written to a parameter file that is read at time zero.
 module upconverter_model #(
     parameter string PARAMETERS = "upconverter_model.txt",
@@ -12,6 +12,7 @@ module upconverter_model #(
 ) (
     input  logic bias_en,
     input  logic lo_en,
+    input  logic tx_en,
     input  logic pa_en,
     input  real  bb_i,     // baseband, differential volts of the I channel
     input  real  bb_q,     // baseband, differential volts of the Q channel
@@ -33,7 +34,7 @@ module upconverter_model #(
     int  table_rows [5];
 
     // Wake-up time constants in ns
-    real tau_bias, tau_lo, tau_pa;
+    real tau_bias, tau_lo, tau_tx, tau_pa;
 
     function automatic string curve_name(input int curve);
         case (curve)
@@ -75,8 +76,9 @@ module upconverter_model #(
                 table_deg[curve][row] = degrees;
             end
         end
-        if ($fscanf(file, "%s %f %f %f\n", name, tau_bias, tau_lo, tau_pa) != 4 || name != "settle")
-            $fatal(1, "%s: expected settle", PARAMETERS);
+        if ($fscanf(file, "%s %f %f %f %f\n", name, tau_bias, tau_lo, tau_tx, tau_pa) != 5
+            || name != "settle")
+            $fatal(1, "%s: expected settle with four time constants", PARAMETERS);
         $fclose(file);
     end
 
@@ -122,9 +124,10 @@ module upconverter_model #(
     endfunction
 
     // Enable edges
-    real bias_on_ns, lo_on_ns, pa_on_ns;
+    real bias_on_ns, lo_on_ns, tx_on_ns, pa_on_ns;
     always @(posedge bias_en) bias_on_ns = $realtime;
     always @(posedge lo_en)   lo_on_ns   = $realtime;
+    always @(posedge tx_en)   tx_on_ns   = $realtime;
     always @(posedge pa_en)   pa_on_ns   = $realtime;
 
     // Output, once a step
@@ -151,9 +154,10 @@ module upconverter_model #(
                 ratio = ratio * table_x[COMPRESSION][last] / level;
             turn  = interpolate(COMPRESSION, level, 1) * PI / 180.0;
 
-            // wake-up, the product of the three enables' settling
+            // wake-up, the product of the four enables' settling
             envelope = wake(bias_en, $realtime - bias_on_ns, tau_bias)
                      * wake(lo_en, $realtime - lo_on_ns, tau_lo)
+                     * wake(tx_en, $realtime - tx_on_ns, tau_tx)
                      * wake(pa_en, $realtime - pa_on_ns, tau_pa);
 
             out_i = envelope * ratio * (small_i * $cos(turn) - small_q * $sin(turn));

@@ -8,9 +8,12 @@ Xiref iref iref_source
 Xlo lo_ip lo_in lo_qp lo_qn lo_source flo=2e9
 Xbb bb_ip bb_in bb_qp bb_qn baseband_source amp=0 fbb=200e6
 
-* the whole chain, so the I buffer drives the real mixer gates and wiring
-Xdut vdd 0 bb_ip bb_in bb_qp bb_qn lo_ip lo_in lo_qp lo_qn iref vdd vdd vdd out_p out_n iq_upconverter
+* the whole chain, so the I buffer drives the real mixer gates, both mixers, and wiring
+Xdut vdd 0 bb_ip bb_in bb_qp bb_qn lo_ip lo_in lo_qp lo_qn iref vdd vdd vdd vdd out_p out_n
++ rf_p rf_n rx_ip rx_in rx_qp rx_qn iq_upconverter
 Xload out_p out_n output_load
+Xrf rf_p rf_n receive_source amp=0
+Xrx rx_ip rx_in rx_qp rx_qn baseband_load
 
 * eight LO periods, the last two measured
 .save v(xdut.loi_p) v(xdut.loi_n)

@@ -9,8 +9,8 @@ module reset_tb;
     localparam int ROUNDS = 4;
     localparam int REPORTED = 10;
 
-    logic clk, rst_n, enable;
-    logic bias_en, lo_en, pa_en, ready;
+    logic clk, rst_n, enable, rx_only;
+    logic bias_en, lo_en, tx_en, pa_en, ready;
 
     wake_sequencer sequencer (.*);
 
@@ -48,7 +48,8 @@ module reset_tb;
     // every output must be.
     task automatic sample();
         bit unknown;
-        unknown = !known(bias_en) || !known(lo_en) || !known(pa_en) || !known(ready);
+        unknown = !known(bias_en) || !known(lo_en) || !known(tx_en) || !known(pa_en)
+                  || !known(ready);
         if (!counting) begin
             if (unknown)
                 unknown_before++;
@@ -57,8 +58,8 @@ module reset_tb;
             if (unknown) begin
                 unknown_outputs++;
                 if (unknown_outputs <= REPORTED)
-                    $display("unknown output at %.3f ns: bias_en %b, lo_en %b, pa_en %b, ready %b",
-                             $realtime, bias_en, lo_en, pa_en, ready);
+                    $display("unknown output at %.3f ns: bias_en %b, lo_en %b, tx_en %b, pa_en %b, ready %b",
+                             $realtime, bias_en, lo_en, tx_en, pa_en, ready);
             end
         end
     endtask
@@ -71,7 +72,7 @@ module reset_tb;
         end
     end
 
-    always @(bias_en or lo_en or pa_en or ready)
+    always @(bias_en or lo_en or tx_en or pa_en or ready)
         sample();
 
     always @(ready) begin
@@ -85,8 +86,22 @@ module reset_tb;
         #10 clk = ~clk;
     end
 
-    // One round: unknown inputs, reset, known inputs, release and random enable. The
-    // inputs become known with enable low in even rounds and high in odd ones.
+    // rx_only toggles on its own after release, in short and long steps
+    bit mode_running = 1'b0;
+
+    always begin
+        wait (mode_running);
+        if (random_bit())
+            #(random_ns(0.1, 30.0));
+        else
+            #(random_ns(30.0, 600.0));
+        if (mode_running)
+            rx_only = ~rx_only;
+    end
+
+    // One round: unknown inputs, reset, known inputs, release and random enable and
+    // rx_only. The inputs become known with enable low in even rounds and high in odd
+    // ones, and rx_only low in the first two rounds and high in the others.
     task automatic round(input int number);
         counting = 1'b0;
         clock_running = 1'b0;
@@ -96,10 +111,12 @@ module reset_tb;
         rst_n = 1'bx;
         clk = 1'bx;
         enable = 1'bx;
+        rx_only = 1'bx;
         repeat (UNKNOWN_STEPS) begin
             #(random_ns(0.2, 15.0));
             clk = random_level();
             enable = random_level();
+            rx_only = random_level();
             if (random_bit())
                 rst_n = random_bit() ? 1'bx : 1'bz;
             else
@@ -113,12 +130,14 @@ module reset_tb;
             #(random_ns(0.2, 15.0));
             clk = random_level();
             enable = random_level();
+            rx_only = random_level();
         end
 
         // inputs known, still in reset
         #(random_ns(0.2, 15.0));
         clk = 1'b0;
         enable = number % 2;
+        rx_only = number / 2 % 2;
         counting = 1'b1;
         clock_running = 1'b1;
         $display("round %0d: inputs known at %.3f ns, %0d samples with an unknown output before",
@@ -127,6 +146,7 @@ module reset_tb;
         #(random_ns(1.0, 19.0));
         rst_n = 1'b1;
         released = $realtime;
+        mode_running = 1'b1;
 
         // random enable after reset, short pulses and whole sequences alike
         while ($realtime < released + CLOCKS * 20.0) begin
@@ -136,6 +156,7 @@ module reset_tb;
                 #(random_ns(30.0, 400.0));
             enable = ~enable;
         end
+        mode_running = 1'b0;
     endtask
 
     initial begin

@@ -6,9 +6,9 @@ import re
 import sys
 
 from compression import compression
-from envelope import envelope
+from envelope import baseband_envelope, envelope, quadrature_record
 from record import MeasurementError, read_record
-from tones import flatness, tones
+from tones import flatness, loopback, receive, receive_gain, tones
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -74,6 +74,16 @@ def run_tones(options):
     return tones(record, options.f_lo, options.f_bb, options.amp, options.periods, options.end)
 
 
+def run_receive(options):
+    record = read_record(options.record, "rx_i")
+    return receive(record, options.f_lo, options.f_bb, options.amp, options.periods, options.end)
+
+
+def run_loopback(options):
+    record = read_record(options.record, "out")
+    return loopback(record, options.f_lo, options.f_bb, options.amp, options.periods, options.end)
+
+
 def run_flatness(options):
     names = [point[0] for point in options.point]
     if len(set(names)) < len(names) or "gain_ref_db" in names:
@@ -82,19 +92,28 @@ def run_flatness(options):
     reference = (read_record(path, options.signal), f_lo, f_bb)
     points = [(name, read_record(path, options.signal), f_lo, f_bb)
               for name, path, f_lo, f_bb in options.point]
+    if options.receive:
+        return flatness(reference, points, options.amp, options.periods, receive_gain,
+                        "rx_gain_ref_db")
     return flatness(reference, points, options.amp, options.periods)
 
 
 def run_compression(options):
     steps = [(amplitude, read_record(path, options.signal)) for amplitude, path in options.step]
     return compression(steps, options.f_lo, options.f_bb, options.periods, options.probe,
-                       options.headroom)
+                       options.headroom, options.receive)
 
 
 def run_envelope(options):
     record = read_record(options.record, options.signal)
     return envelope(record, options.f_lo, options.f_bb, options.amp, options.enable,
                     options.guard, options.settle_window, options.bandwidth)
+
+
+def run_baseband(options):
+    record = quadrature_record(read_record(options.record, options.signal), options.quadrature)
+    return baseband_envelope(record, options.f_lo, options.f_bb, options.amp, options.enable,
+                             options.guard, options.settle_window, options.bandwidth)
 
 
 def build_parser():
@@ -110,13 +129,20 @@ def build_parser():
                          help="print only these figures (default: all)")
         return sub
 
-    sub = command("tones", run_tones, "gain, image and LO feedthrough")
-    sub.add_argument("--record", required=True)
-    sub.add_argument("--f-lo", type=positive, required=True)
-    sub.add_argument("--f-bb", type=positive, required=True)
-    sub.add_argument("--amp", type=positive, required=True)
-    sub.add_argument("--periods", type=count, default=2)
-    sub.add_argument("--end", type=positive, help="window end in s (default: end of record)")
+    def tone_record(sub, amplitude_help):
+        sub.add_argument("--record", required=True)
+        sub.add_argument("--f-lo", type=positive, required=True)
+        sub.add_argument("--f-bb", type=positive, required=True)
+        sub.add_argument("--amp", type=positive, required=True, help=amplitude_help)
+        sub.add_argument("--periods", type=count, default=2)
+        sub.add_argument("--end", type=positive, help="window end in s (default: end of record)")
+
+    tone_record(command("tones", run_tones, "gain, image and LO feedthrough"),
+                "baseband amplitude of one channel")
+    tone_record(command("receive", run_receive, "receive gain and image"),
+                "receive source amplitude")
+    tone_record(command("loopback", run_loopback, "receive baseband over transmit baseband"),
+                "transmit baseband amplitude")
 
     sub = command("flatness", run_flatness, "gain of each point against a reference")
     sub.add_argument("--ref", type=run_point, required=True, metavar="FILE:F_LO:F_BB")
@@ -124,6 +150,8 @@ def build_parser():
                      metavar="NAME=FILE:F_LO:F_BB")
     sub.add_argument("--amp", type=positive, required=True)
     sub.add_argument("--periods", type=count, default=2)
+    sub.add_argument("--receive", action="store_true",
+                     help="receive gain from the rx_i and rx_q columns")
 
     sub = command("compression", run_compression, "output 1 dB compression point")
     sub.add_argument("--f-lo", type=positive, required=True)
@@ -133,6 +161,8 @@ def build_parser():
                      metavar="AMPLITUDE:FILE")
     sub.add_argument("--probe", action="append", default=[], metavar="COLUMN",
                      help="column reported at the 1 dB point (log only)")
+    sub.add_argument("--receive", action="store_true",
+                     help="receive gain from the rx_i and rx_q columns, point as available power")
     sub.add_argument("--headroom", type=column_pair, metavar="HIGH:LOW",
                      help="mean of HIGH less LOW at the smallest step, printed in mV")
 
@@ -143,7 +173,19 @@ def build_parser():
     sub.add_argument("--amp", type=positive, required=True)
     sub.add_argument("--enable", type=float, required=True, help="enable time in s")
     sub.add_argument("--guard", type=positive, default=20e-9)
-    sub.add_argument("--settle-window", type=positive, default=100e-9)
+    sub.add_argument("--settle-window", type=positive, default=50e-9)
+    sub.add_argument("--bandwidth", type=positive, default=200e6)
+
+    sub = command("baseband", run_baseband, "settling of the receive baseband after enable")
+    sub.set_defaults(signal="rx_i")
+    sub.add_argument("--quadrature", default="rx_q", help="Q column (default rx_q)")
+    sub.add_argument("--record", required=True)
+    sub.add_argument("--f-lo", type=positive, required=True)
+    sub.add_argument("--f-bb", type=positive, required=True)
+    sub.add_argument("--amp", type=positive, required=True, help="receive input amplitude")
+    sub.add_argument("--enable", type=float, required=True, help="enable time in s")
+    sub.add_argument("--guard", type=positive, default=20e-9)
+    sub.add_argument("--settle-window", type=positive, default=50e-9)
     sub.add_argument("--bandwidth", type=positive, default=200e6)
     return parser
 

@@ -1,5 +1,6 @@
 * LO buffers and mixer into a fixed termination, wanted sideband at the termination
 .include bench/fixture.spice
+.include bench/held_chain.spice
 .include netlist/iq_upconverter.spice
 .option num_threads=1 method=gear reltol=1e-4
 .param flo=2e9 fbb=200e6 termination=50
@@ -9,17 +10,10 @@
 
 Vdd vdd 0 {vdd}
 Xiref iref iref_source
-Xbias vdd 0 iref vdd ib_loi ib_loq ib_pa ib_pre bias_tree
+Xbias vdd 0 iref vdd vdd ib_loi ib_loq ib_pa ib_pre ib_rx bias_tree
 Xbb bb_ip bb_in bb_qp bb_qn baseband_source amp=0.01 fbb={fbb}
 Xlo lo_ip lo_in lo_qp lo_qn lo_source flo={flo}
-
-* LO buffers with their peaking
-Xloi vdd 0 vdd ib_loi lo_ip lo_in loi_p loi_n pk_loi_p pk_loi_n lo_buffer
-Xloq vdd 0 vdd ib_loq lo_qp lo_qn loq_p loq_n pk_loq_p pk_loq_n lo_buffer
-XLloi_p pk_loi_p vdd 0 inductor l_nh={l_lo_peak}
-XLloi_n pk_loi_n vdd 0 inductor l_nh={l_lo_peak}
-XLloq_p pk_loq_p vdd 0 inductor l_nh={l_lo_peak}
-XLloq_n pk_loq_n vdd 0 inductor l_nh={l_lo_peak}
+Xlo_pair vdd 0 vdd vdd ib_loi ib_loq ib_rx lo_ip lo_in lo_qp lo_qn loi_p loi_n loq_p loq_n lo_pair
 
 * The core's mixer drives the termination. Its pre-PA inputs sit at the baseband
 * common mode, so the inverters stay biased and load nothing here.
@@ -41,6 +35,7 @@ let vi = v(term_ip) - v(term_in)
 let vq = v(term_qp) - v(term_qn)
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 wrdata conversion.txt vi vq
 .endc
 .end

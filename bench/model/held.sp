@@ -1,31 +1,18 @@
 * Whole chain with its LO held, responses of the mixer path, the pre-PA and the PA by .ac
 .include bench/fixture.spice
+.include bench/held_chain.spice
 .include netlist/iq_upconverter.spice
 .option num_threads=1
 
 Vdd vdd 0 {vdd}
 Xiref iref iref_source
-
-* LO held through 50 ohm, so the I+ and Q+ switches conduct
-Vlo_high lo_high 0 {vdd}
-Vlo_low lo_low 0 {vdd-0.4}
-Rlo_ip lo_high lo_ip 50
-Rlo_in lo_low lo_in 50
-Rlo_qp lo_high lo_qp 50
-Rlo_qn lo_low lo_qn 50
-
-* 1 V differential on each channel, Q inverted as the pre-PA sums it
-Vbb_ip source_ip 0 dc 0.2 ac 0.5
-Vbb_in source_in 0 dc 0.2 ac 0.5 180
-Vbb_qp source_qp 0 dc 0.2 ac 0.5 180
-Vbb_qn source_qn 0 dc 0.2 ac 0.5
-Rbb_ip source_ip bb_ip 50
-Rbb_in source_in bb_in 50
-Rbb_qp source_qp bb_qp 50
-Rbb_qn source_qn bb_qn 50
-
-Xdut vdd 0 bb_ip bb_in bb_qp bb_qn lo_ip lo_in lo_qp lo_qn iref vdd vdd vdd out_p out_n iq_upconverter
+Xlo lo_ip lo_in lo_qp lo_qn held_lo_source
+Xbb bb_ip bb_in bb_qp bb_qn ac_baseband_source
+Xdut vdd 0 bb_ip bb_in bb_qp bb_qn lo_ip lo_in lo_qp lo_qn iref vdd vdd vdd vdd out_p out_n
++ rf_p rf_n rx_ip rx_in rx_qp rx_qn iq_upconverter
 Xload out_p out_n output_load
+Xrf rf_p rf_n receive_source amp=0
+Xrx rx_ip rx_in rx_qp rx_qn baseband_load
 
 .control
 ac dec 40 1e7 1e10
@@ -45,6 +32,7 @@ let pa_re = real(pa)
 let pa_im = imag(pa)
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 wrdata held.txt mixer_re mixer_im prepa_re prepa_im pa_re pa_im
 .endc
 .end

@@ -3,7 +3,7 @@
 // Gains of the model at the specification's LO points, and its 1 dB point at 2 GHz
 module model_tb;
 
-    logic bias_en = 1'b0, lo_en = 1'b0, pa_en = 1'b0;
+    logic bias_en = 1'b0, lo_en = 1'b0, tx_en = 1'b0, pa_en = 1'b0;
     real  bb_i = 0.0, bb_q = 0.0, f_lo_hz = 2e9, f_bb_hz = 200e6;
     real  out_i, out_q;
     real  amplitude = 0.01;
@@ -31,7 +31,7 @@ module model_tb;
 
     real small_gain, level_db, input_dbm;
     initial begin
-        #1 {bias_en, lo_en, pa_en} = 3'b111;
+        #1 {bias_en, lo_en, tx_en, pa_en} = 4'b1111;
         #1000;
 
         gain_at("gain_100m_db", 1e8, 1e7);

@@ -162,7 +162,7 @@ def main():
 
     # wake-up of each enable
     settles = [settle_time(read_record(runs["settle"] / f"settle_{step}.txt"), F_SETTLE,
-                           ENABLE, window=20e-9) for step in (1, 2, 3)]
+                           ENABLE, window=20e-9) for step in (1, 2, 3, 4)]
     taus = [max(time_constant(settle) * 1e9, 0.1) for settle in settles]
 
     write_parameters(out / "upconverter_model.txt", [
@@ -179,7 +179,7 @@ def main():
 
     figures = {"gain_error_db": abs(model["gain_2g_db"] - chain), "chain_gain_2g_db": chain}
     figures.update(model)
-    for name, settle in zip(("bias", "lo", "pa"), settles):
+    for name, settle in zip(("bias", "lo", "tx", "pa"), settles):
         figures[f"settle_{name}_ns"] = settle * 1e9
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -5,7 +5,7 @@ module sweep_tb;
 
     localparam real PI = 3.14159265358979;
 
-    logic bias_en = 1'b0, lo_en = 1'b0, pa_en = 1'b0;
+    logic bias_en = 1'b0, lo_en = 1'b0, tx_en = 1'b0, pa_en = 1'b0;
     real  bb_i = 0.0, bb_q = 0.0, f_lo_hz = 2e9, f_bb_hz = 200e6;
     real  out_i, out_q;
     real  amplitude = 0.01;
@@ -29,7 +29,7 @@ module sweep_tb;
 
     real reference, phase_small, angle;
     initial begin
-        #1 {bias_en, lo_en, pa_en} = 3'b111;
+        #1 {bias_en, lo_en, tx_en, pa_en} = 4'b1111;
         #1000;
 
         // gain from 0.1 to 6 GHz LO, 40 points a decade, baseband a tenth of the

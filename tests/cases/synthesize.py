@@ -32,6 +32,16 @@ def upconverted(time, f_lo, f_bb, wanted, image=0.0, leak=0.0, third=0.0, swap=F
             + tone(time, f_lo, leak, 2.0) + tone(time, 3 * f_lo - f_bb, third, 0.7))
 
 
+def baseband(time, f_bb, amplitude, conjugate=False, leak=0.0, f_lo=1e9):
+    """Receive baseband I and Q of a tone turning at +f_bb, or at -f_bb if conjugate.
+
+    leak adds LO feedthrough of that amplitude to both channels.
+    """
+    sign = -1 if conjugate else 1
+    return (tone(time, f_bb, amplitude, 0.4) + tone(time, f_lo, leak, 1.3),
+            tone(time, f_bb, amplitude, 0.4 - sign * np.pi / 2) + tone(time, f_lo, leak, 2.9))
+
+
 def limited(time, f_lo, f_bb, amplitude, gain, saturation):
     """Single-sideband output through a tanh limiter."""
     return saturation * np.tanh(tone(time, f_lo + f_bb, gain * amplitude, 0.3) / saturation)
@@ -45,6 +55,21 @@ def write_record(path, time, *signals, names=("time", "out")):
     np.savetxt(path, np.column_stack([time, *signals]), fmt="%.8e",
                header=" ".join(names), comments="")
     return path
+
+
+def write_wrdata(path, time, *signals, names=("time", "out"), digits=8):
+    """A record laid out as ngspice's wrdata writes it, with digits as its numdgt."""
+    width = digits + 7
+    lines = ["".join(f" {name:<{width}}" for name in names)]
+    for row in np.column_stack([time, *signals]):
+        lines.append("".join(f"{value: .{digits}e} " for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def crowded(time, index, gap):
+    """time with a point added gap after time[index], as a breakpoint can leave."""
+    return np.insert(time, index + 1, time[index] + gap)
 
 
 def db_to_ratio(level):
