@@ -1,6 +1,6 @@
 # IQ upconverter
 
-This IP is the transmit path of a duty-cycled, stepped-frequency dielectric sensing chip in IHP SG13G2. It takes quadrature baseband and a quadrature LO and drives a 100 ohm differential load from one supply of 1.08 to 1.32 V, from -40 to 85 C. Inductive peaking sets it apart: shunt peaking in the LO buffers and the PA driver, and series peaking between the mixer and the pre-PA and between the pre-PA and the PA driver.
+This IP is the transmit and receive path of a duty-cycled, stepped-frequency dielectric sensing chip in IHP SG13G2. It takes quadrature baseband and a quadrature LO and drives a 100 ohm differential load from one supply of 1.08 to 1.32 V, from -40 to 85 C. The tone that comes back through the material at f_LO + f_BB is turned down to f_BB in I and Q by a passive receive mixer on the same LO buffers, so the complex baseband carries the material's amplitude and phase. Both paths run at once in the sensing mode, and rx_only keeps the pre-PA and PA off for receive alone. Inductive peaking sets it apart: shunt peaking in the LO buffers and the PA driver, and series peaking between the mixer and the pre-PA and between the pre-PA and the PA driver.
 
 ```
  lo_ip/lo_in ──► lo_buffer I ──┐ gates                                      shunt L (x2)
@@ -9,8 +9,9 @@ This IP is the transmit path of a duty-cycled, stepped-frequency dielectric sens
  bb_ip/in, bb_qp/qn ──50R──► tx_core: mixer ──L (x4)──► pre-PA ──L (x2)──► pa_driver ──► out_p/out_n (100 ohm)
                                                      (I and Q summed
                                                       at its outputs)
- iref ──► bias_tree ──► every stage
- clk, rst_n, enable ──► wake_sequencer ──► bias_en, lo_en, pa_en, ready
+ rf_p/rf_n ──50R──► rx_mixer (25 % windows from the same LO lines) ──► rx_ip/rx_in, rx_qp/rx_qn
+ iref ──► bias_tree ──► every stage, and the receive common mode
+ clk, rst_n, enable, rx_only ──► wake_sequencer ──► bias_en, lo_en, tx_en, pa_en, ready
 ```
 
 The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They drive a voltage-mode double-balanced passive mixer of NMOS switches, one quad for I and one for Q. Each of the four mixer outputs reaches the pre-PA through a 2 nH series inductor. The pre-PA is four resistive-feedback inverters with split gates. The NMOS gate is AC-coupled and self-biased through a 2 kohm feedback resistor, and the PMOS gate is AC-coupled from the same input and biased from a diode that the bias tree feeds, so each inverter carries about 3 mA however much of the 1.08 V supply the thresholds take. The Q inverters drive the opposite output, so the upper sideband adds and the lower one cancels. The mixer and the pre-PA are drawn as one cell, tx_core, by a klayout.db script, and every chain bench simulates its extraction. A pseudo-differential cascode PA driver, behind its own series inductors, drives the load. A bias tree mirrors the 50 uA reference to every stage and powers each stage down with stacked off devices. The wake-up sequencer is SystemVerilog. It gates its own clock at the pin, so nothing toggles while the IP is off, and it goes through the stock OpenROAD flow. A real-number SystemVerilog model of the chain, whose parameters come from block runs of the same corner, stands in for the transistors in chip-level simulation. The datasheet is in doc.
@@ -44,7 +45,30 @@ The figures below come from one run of `.ci/run` on commit 35bd561, in a fresh c
 | sequencer routing violations in the stock flow | 0 | 0 | | | met |
 | sequencer worst slack at slow and at fast, 5 % derate (ns) | at least 0 | | 0.337 | 0.139 | met |
 
-Both configurations end with SIGNOFF PASS. `signoff/tx_core.toml` holds the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Four planted faults are caught: `en_via_left_out` (a via left out of the layout) fails LVS, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, and `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench. The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
+The table above predates the receive mixer. With the receive mixer on the LO lines (20 um switches), `signoff sim signoff/upconverter.toml gain_2g flatness compression power receive_noise loopback --corner tt,slow,fast` on the design of commit 4ae4e8c (core extracted, the other blocks schematic, not a clean-clone CI run) gave the transmit and receive figures below, and `signoff sim ... sideband --corner tt` the mismatch rows (30 fixed-seed samples).
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| conversion gain, 2 GHz LO (dB) | at least 8 | 12.92 | 11.36 | 12.19 |
+| conversion gain at 85 C (dB), own row | at least 8 | 11.47 | 8.89 | 12.19 |
+| gain at 0.1 / 5 GHz less gain at 2 GHz (dB) | -6 to 6 | 1.43 / -0.77 | 3.21 / -3.08 | 0.11 / -0.56 |
+| output 1 dB compression (dBm) | at least -4 | -0.36 | -1.84 | 0.12 |
+| unwanted sideband, worst of 30 (dBc) | at most -28 | -40.1 | | |
+| active power, 5 GHz LO (mW) | at most 64 | 57.7 | | |
+| LO feedthrough, worst of 30 (dBc), stretch | at most -35 | -27.3 | | |
+| receive gain, 2 GHz LO, 200 MHz baseband (dB), own row | at least -6 | -3.07 | -2.73 | -3.84 |
+| receive gain at 0.1 / 5 GHz less gain at 2 GHz (dB), own row | -6 to 6 | 0.07 / -0.98 | -0.10 / -0.85 | 0.56 / -1.40 |
+| receive image without mismatch (dBc), own row | at most -40 | -83.1 | -90.5 | -75.2 |
+| receive image, worst of 30 (dBc), own row | at most -28 | -32.4 | | |
+| receive input 1 dB compression, available power (dBm), own row | at least -10 | -4.61 | -3.90 | -5.78 |
+| receive noise figure, DSB estimate from .noise with the quarter-0 switches held on (dB), own row | at most 10 | 6.66 | 4.84 | 8.74 |
+| sensing loopback through a 20 dB pad (dB), own row | at least -12 | -3.69 | -4.90 | -5.33 |
+| receive-only power, 5 GHz LO (mW), own row | at most 20 | 15.85 | | |
+| power-down current with rx_only high (uA), own row | at most 5 | | | 2.76 |
+
+The power-down figures (2.76 uA with rx_only low, 2.76 uA high) come from `signoff sim ... wakeup powerdown --corner fast` with the new synthesized sequencer. The receive settling row (`receive_settle`, at most 150 ns) and every other row are run by `make check`.
+
+On commit 35bd561 both configurations ended with SIGNOFF PASS. `signoff/tx_core.toml` holds the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Four planted faults were caught there: `en_via_left_out` (a via left out of the layout) fails LVS, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, and `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench. A fifth, `rx_gate_slip` (one receive switch gate on the wrong Q line), gave -15 dBc of receive image at slow in a scratch run and fails the nominal receive image row. The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
 
 The chain's gain and compression were also run once at the crossings of the specification's ranges (`make crossings`, see the Crossings document in doc). The gain holds at least 8 dB at every crossing, the lowest being 8.85 dB at ss MOS, 1.08 V and 85 C with best-case passives.
 
@@ -61,7 +85,10 @@ Rows marked open stand in `signoff/pending` with their reason. The datasheet has
 | clk | in | 50 MHz, running also while the IP is off |
 | rst_n, enable | in | asynchronous, active low reset and active high enable |
 | out_p, out_n | out | 100 ohm differential load, 50 fF a pin |
-| ready | out | high once the output has settled |
+| rx_only | in | high keeps the pre-PA and PA off, for receive alone; taken with enable |
+| rf_p, rf_n | in | receive input from a 100 ohm differential source, no DC, AC-coupled inside |
+| rx_ip, rx_in, rx_qp, rx_qn | out | receive baseband (bench load 1 pF a pin and 20 kohm across each pair) |
+| ready | out | high once the enabled paths have settled |
 
 Conversion gain is the differential output amplitude of the wanted sideband (f_LO + f_BB) over the differential amplitude of one baseband channel's source, behind its 50 ohm resistors. With I = A cos and Q = A sin, the upper sideband is wanted.
 
@@ -84,10 +111,11 @@ The benches that rebuild part of the chain (loop gain, block benches) read the s
 |---|---|
 | bias_en | under 1 ns |
 | lo_en | 39 ns |
-| pa_en | 59 ns |
-| ready | 119 ns |
+| tx_en | 39 ns (sensing mode only) |
+| pa_en | 59 ns (sensing mode only) |
+| ready | 119 ns, or 99 ns with rx_only high |
 
-On disable, ready and pa_en fall first, then lo_en and then bias_en, one clock apart. The clock gate is an OR-type gate (gated clock = clk OR NOT (enable OR busy)), so the gated clock is held high while the sequencer is idle. Opening the gate while clk is high therefore makes no edge, and the gate closes just after a rising edge, where it cannot shorten a pulse.
+On disable, ready and pa_en fall first, then tx_en with lo_en, and then bias_en, one clock apart. The synchronizer carries enable and the transmit request (enable with rx_only low), so a disable empties every flop whatever rx_only does. A change of rx_only while enabled takes ready low, takes pa_en and then tx_en down (or tx_en and then pa_en up) a clock apart, and raises ready again four clocks later. The clock gate is an OR-type gate (gated clock = clk OR NOT (enable OR busy)), so the gated clock is held high while the sequencer is idle. Opening the gate while clk is high therefore makes no edge, and the gate closes just after a rising edge, where it cannot shorten a pulse.
 
 ## Use
 
@@ -103,6 +131,7 @@ The project needs the `signoff` command (the sign-off tool of this machine), ngs
 | `make sequencer-cells` | the synthesized sequencer as a SPICE subcircuit of kit cells, for the power-down bench |
 | `make model-parameters` | the model bench at typical, written to `model/upconverter_model_tt.txt` for the sequencer's testbench |
 | `make model-sweeps` | the model bench at each corner into `build/model`, then the model's gain from 0.1 to 6 GHz and its AM-AM and AM-PM |
+| `make power-blocks` | each block's supply current and power at 5 GHz LO, typical, into `build/power_blocks/figures.txt` |
 | `make datasheet-plots` | the datasheet's plots from `build/model` and the last `make check` |
 | `signoff sim signoff/upconverter.toml BENCH --corner tt` | one bench at one corner while designing |
 
