@@ -62,13 +62,14 @@ model-parameters: rtl layout
 
 # records too long for CI, from the model at each corner: gain against LO frequency,
 # AM-AM and AM-PM
-model-sweeps: rtl layout
-	for corner in tt slow fast; do \
-	  signoff sim signoff/upconverter.toml model --corner $$corner --out build/model/$$corner || exit 1; \
-	  run=build/model/$$corner/spec/model/$$corner; \
-	  iverilog -g2012 -o $$run/sweep_tb.vvp model/upconverter_model.sv bench/model/sweep_tb.sv || exit 1; \
-	  (cd $$run && vvp -n sweep_tb.vvp) || exit 1; \
-	done
+# (make -j3 model-sweeps runs the corners side by side)
+model-sweeps: model-sweep-tt model-sweep-slow model-sweep-fast
+
+model-sweep-%: rtl layout
+	signoff sim signoff/upconverter.toml model --corner $* --out build/model/$*
+	iverilog -g2012 -o build/model/$*/spec/model/$*/sweep_tb.vvp \
+	  model/upconverter_model.sv bench/model/sweep_tb.sv
+	cd build/model/$*/spec/model/$* && vvp -n sweep_tb.vvp
 
 # block benches and the chain's gain and compression at the crossings, run once, outside CI
 .PHONY: crossings
@@ -78,7 +79,7 @@ crossings:
 # the datasheet's curves, from the model's sweeps and the last full run of make check
 .PHONY: datasheet-plots
 datasheet-plots:
-	$(PYTHON) doc/plots.py --model build/model --run build/signoff/upconverter
+	$(PYTHON) doc/plots.py --model build/model --receive build/receive_sweep --run build/signoff/upconverter
 
 # supply current of each block at 5 GHz LO and typical, for the datasheet
 .PHONY: power-blocks
@@ -87,3 +88,14 @@ power-blocks: layout
 	signoff sim bench/power_blocks.toml power_blocks --corner tt --out build/power_blocks/sim \
 	  > build/power_blocks/figures.txt
 	cat build/power_blocks/figures.txt
+
+# receive gain from 0.1 to 6 GHz LO at each corner, receive-only mode, for the datasheet
+# (make -j3 receive-sweep runs the corners side by side)
+.PHONY: receive-sweep
+receive-sweep: receive-sweep-tt receive-sweep-slow receive-sweep-fast
+
+receive-sweep-%: layout
+	mkdir -p build/receive_sweep
+	signoff sim bench/receive_sweep.toml receive_sweep --corner $* --out build/receive_sweep/$* \
+	  > build/receive_sweep/$*.txt
+	cat build/receive_sweep/$*.txt

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's gain_vs_lo.png, compression.png and wakeup.png from the model's
-sweeps (make model-sweeps) and from a sign-off run of signoff/upconverter.toml."""
+"""Draws the datasheet's gain_vs_lo.png, compression.png, wakeup.png and
+receive_gain_vs_lo.png from the model's sweeps (make model-sweeps), the receive sweeps
+(make receive-sweep) and a sign-off run of signoff/upconverter.toml."""
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -28,6 +30,7 @@ SIZE = (6.4, 4.0)
 DPI = 100
 
 GAIN_LIMIT_DB = 8
+RECEIVE_GAIN_LIMIT_DB = -6
 WAKEUP_LIMIT_NS = 150
 
 # transmit bench
@@ -331,6 +334,65 @@ def plot_wakeup(figures):
     return figure
 
 
+# Receive gain against LO frequency
+
+RECEIVE_POINTS = [("100m", 0.1), ("200m", 0.2), ("500m", 0.5), ("1g", 1.0), ("2g", 2.0),
+                  ("3g", 3.0), ("4g", 4.0), ("5g", 5.0), ("6g", 6.0)]
+
+
+def receive_sweep(folder, corner):
+    """Receive gain at each LO frequency from the figures that make receive-sweep printed."""
+    path = Path(folder) / f"{corner}.txt"
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines()
+             if line.startswith(f"receive_sweep {corner}:")]
+    if len(lines) != 1:
+        raise PlotError(f"{path}: expected one line of receive_sweep figures at {corner}")
+    printed = dict(re.findall(r"(\w+)=(-?[0-9.]+(?:e-?[0-9]+)?)", lines[0]))
+    missing = [name for name, _ in RECEIVE_POINTS
+               if name != "2g" and f"rx_delta_{name}_db" not in printed]
+    if "rx_gain_db" not in printed or missing:
+        raise PlotError(f"{path}: no figure for " + ", ".join(missing or ["rx_gain_db"]))
+    reference = float(printed["rx_gain_db"])
+    return [(frequency, reference if name == "2g" else
+             reference + float(printed[f"rx_delta_{name}_db"]))
+            for name, frequency in RECEIVE_POINTS]
+
+
+def plot_receive(sweeps, figures):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, gain = zip(*receive_sweep(sweeps, corner))
+        axis.plot(frequency, gain, "-", marker=".", color=COLORS[corner],
+                  label=f"{corner}, receive only")
+
+        # the sign-off run's rows, in the sensing mode
+        gain_2g = figures.get("gain_2g.rx_gain_db", corner)
+        points = [(0.1, gain_2g + figures.get("flatness.rx_delta_100m_db", corner)),
+                  (2.0, gain_2g),
+                  (5.0, gain_2g + figures.get("flatness.rx_delta_5g_db", corner))]
+        frequency, gain = zip(*points)
+        axis.plot(frequency, gain, "o", color=COLORS[corner], markerfacecolor="none",
+                  label=f"{corner}, sensing mode")
+
+    axis.axhline(RECEIVE_GAIN_LIMIT_DB, color="black", linestyle="--", linewidth=1,
+                 label=f"limit at 2 GHz, {RECEIVE_GAIN_LIMIT_DB} dB")
+    axis.set_xscale("log")
+    axis.set_xlim(0.09, 6.6)
+    axis.set_xticks([0.1, 0.2, 0.5, 1, 2, 5, 6])
+    axis.set_xticklabels(["0.1", "0.2", "0.5", "1", "2", "5", "6"])
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.set_ylim(-8, 0)
+    axis.set_xlabel("LO frequency (GHz)")
+    axis.set_ylabel("receive gain (dB)")
+    axis.set_title("Receive gain, input at f_LO + f_BB (transistors)", fontsize=10)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2, loc="lower left")
+    figure.tight_layout()
+    return figure
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", type=Path, default=Path("build/model"),
@@ -339,6 +401,8 @@ def main():
                         help="sign-off output folder (signoff run, or signoff sim --out); may "
                              "be repeated, and the transmit record comes from the first that "
                              "holds one (default build/signoff/upconverter)")
+    parser.add_argument("--receive", type=Path, default=Path("build/receive_sweep"),
+                        help="output of make receive-sweep, one figures file a corner")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "upconverter.toml",
                         help="configuration whose spec rows name the figures")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
@@ -351,6 +415,7 @@ def main():
         "gain_vs_lo.png": plot_gain(arguments.model, figures),
         "compression.png": plot_compression(arguments.model, figures),
         "wakeup.png": plot_wakeup(figures),
+        "receive_gain_vs_lo.png": plot_receive(arguments.receive, figures),
     }
     for name, figure in drawn.items():
         figure.savefig(arguments.out / name, dpi=DPI)
