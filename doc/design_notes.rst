@@ -272,3 +272,30 @@ have the least gate drive and the highest temperature. With 20 um switches the s
 bench gave 9.40 dB, and with 2 kohm bias resistors as well 8.74 dB at fast, 6.66 dB at
 tt and 4.84 dB at slow. The wider switches cost 0.09 dB of transmit gain at slow and
 85 C (8.97 to 8.89 dB), so we stopped at 20 um.
+
+Transmit bench too slow for the README's main job
+-------------------------------------------------
+
+``make typical`` runs the ``transmit`` bench, the whole chain with the sequencer in
+``d_cosim``, and it took 25 minutes on one thread. Loading ``d_cosim`` makes ngspice
+set trtol to 1 for the whole circuit instead of 7, which nearly doubles the number of
+time points in a deck that is mostly analog. The deck also ran 400 ns and kept every
+node, although the envelope measurement needs only 150 ns after the 20 ns enable, a
+50 ns settled window and a 20 ns guard. The deck now sets ``xtrtol=7``, stops at 240 ns
+and saves only the outputs and the sequencer's pins.
+
+On commit d9b699e at tt, ``signoff sim signoff/upconverter.toml transmit --corner tt``
+took 1263 s of CPU time and 2.1 GB of memory with the old settings (a scratch copy of
+the deck) and 403 s and 0.16 GB with the new ones (``/usr/bin/time``, both at once on
+the same machine). Both gave 95.26 ns of settling, 119.15 ns to ready and 15.26 dB of
+gain, so the measurement did not move.
+
+Compression record rejected for a repeated time stamp
+-----------------------------------------------------
+
+A scratch run of the ``compression`` bench stopped in the record reader with a time
+stamp that repeated with other values. ``wrdata`` writes few significant digits by
+default, so two close time points of a small step print alike. Every deck that writes
+a record now sets ``numdgt=16``. The reader keeps one of two rows that repeat exactly
+but still fails on a repeated time with other values. ``tests/test_records.py`` holds both cases and checks
+that every deck that calls ``wrdata`` sets the digits.
