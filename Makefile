@@ -2,6 +2,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 4
 
 .PHONY: all rtl layout layout-picture test signoff check typical clean
 
@@ -74,7 +75,7 @@ model-sweep-%: rtl layout
 # block benches and the chain's gain and compression at the crossings, run once, outside CI
 .PHONY: crossings
 crossings:
-	$(PYTHON) bench/crossings.py
+	$(PYTHON) bench/crossings.py --jobs $(JOBS)
 
 # the datasheet's curves, from the model's sweeps and the last full run of make check
 .PHONY: datasheet-plots
@@ -99,3 +100,8 @@ receive-sweep-%: layout
 	signoff sim bench/receive_sweep.toml receive_sweep --corner $* --out build/receive_sweep/$* \
 	  > build/receive_sweep/$*.txt
 	cat build/receive_sweep/$*.txt
+
+# the sequencer's testbench around its synthesized netlist, zero delay, outside CI
+.PHONY: sequencer-gate-level
+sequencer-gate-level: sequencer-cells
+	bash bench/logic/gate_level.sh

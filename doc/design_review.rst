@@ -275,3 +275,93 @@ design work.
      - Limit -12 dB (8 - 14.1 - 6).
      - ``loopback`` at every corner, which prints the pad's own ratio (``pad_db``) and
        the loaded transmit gain (``tx_loaded_db``) beside the loopback.
+
+Review of the built receive mode
+--------------------------------
+
+Once the receive mixer, its common-mode source and the sequencer's receive-only mode
+were built, one fresh reviewer read the specification and the changed design (the
+receive mixer, the bias tree, the analog top, the sequencer and its testbench, the
+bench fixture, the receive benches, the measurement code and the project's
+configuration) and ran its own decks on a copy of the repository at tt, slow, fast and
+ff at 1.08 V. It found no row that fails. It found the five faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - When bias_en rises, the common-mode copy's load is tied to vdd before its
+       current unit conducts, so its output sits at vdd and the follower drives the
+       common mode up to 0.43 V at slow (0.59 V at tt). The follower's one-unit sink
+       then works in triode at slow, where the common mode settles at 46 mV, and
+       carries 36 uA instead of 100 uA. At lo_en the switched side is at 127 mV
+       against 53 mV settled, and it gets there about 110 ns after lo_en.
+     - medium
+     - None in this change. The receive baseband still settles within 1 dB in
+       42.8 ns at slow against 150 ns, and every receive row holds. Holding the copy's
+       output low until its unit conducts, and a sink with headroom at slow, would
+       change the common mode that the gain, noise and compression rows were taken
+       at, so it is left open in the pending list.
+     - ``receive_settle`` at every corner, which prints the switched side's common
+       mode at lo_en (``cm_lo_en_mv``, 129 mV at slow) and 150 ns after enable
+       (``cm_150ns_mv``, 48 mV).
+   * - 24
+     - The sequencer's testbench around the synthesized netlist, zero delay in
+       Icarus, gives two failures: an enable pulse of 4 ns while clk is low, and one
+       of 5 ns across a falling clk edge. The fall of enable opens the OR-type clock
+       gate and makes a rising edge of the gated clock, and enable reaches the
+       transmit synchronizer's first flop as that edge does, so the flop can keep a 1.
+       bias_en then rises for two clocks with no lo_en, and the sequencer returns to
+       its reset state with the clock gate closed.
+     - low
+     - None. The flop that takes the edge is the first stage of a synchronizer, for
+       which either value is allowed, and both outcomes end in the reset state. The
+       RTL testbench expects the outcome in which the fall of enable wins. The two
+       cases stay in as a listed miss.
+     - ``make sequencer-gate-level`` (``bench/logic/gate_level.sh``), outside CI,
+       which prints ``gate_level_failures = 2`` and the two cases.
+   * - 25
+     - The receive flatness rows read the I pair alone, so a record with its Q pins
+       dead (rx_q set to zero in the slow 5 GHz record) still gives the same
+       -0.85 dB. Only the 2 GHz image sees the Q pins.
+     - low
+     - The flatness bench now also prints the receive image at 0.1 and 5 GHz, and the
+       project holds both at -40 dBc or less at every corner.
+     - ``rx_image_low`` and ``rx_image_high`` (``flatness``);
+       ``tests/test_receive.py``, where a record with dead Q pins reads 0 dBc.
+   * - 26
+     - The noise figure is a held-switch estimate, 8.74 dB at fast against 10 dB. It
+       leaves out the source noise folded down from the LO harmonics (about 0.9 dB,
+       pi^2/8, for an ideal 25 % mixer) and the switches' partial drive during the LO
+       edges, and it takes the coupling capacitors at 200 MHz rather than 2.2 GHz,
+       which errs the other way.
+     - low
+     - None. The row's method is the held estimate, and the datasheet says what it
+       leaves out. With the folding factor added, the fast corner would read about
+       9.6 dB.
+     - ``rx_noise`` at every corner (``receive_noise``).
+   * - 27
+     - In the receive-only mode the PA driver's 200 uA reference and the pre-PA
+       sink's 100 uA unit still flow to ground, about 0.36 mW at 1.2 V. This was read
+       from the netlists and not measured.
+     - low
+     - None. The receive-only power row holds with 4 mW to spare (15.85 against
+       20 mW). Gating those mirror outputs with tx_en would save the 0.36 mW.
+     - ``rx_only_power`` (``power``).
+
+The reviewer also ran, and found sound, the terminals and bulk ties of every receive
+device, the 25 % window decoding and the sign of the image (-69 and -66 dBc at 5 and
+6 GHz at slow without mismatch), the power-down state with rx_only high at fast (every
+receive node at a rail, 2.76 uA), the receive gain, compression, flatness, noise and
+settling rows at the corners it ran, the receive compression with the transmit
+baseband held small (-5.81 dBm at fast against -5.78 dBm with both stepped), the
+frequency bins, the available-power definition and the T-pad values of the benches,
+and the sequencer's RTL testbench and reset test. It did not run the 30-sample
+mismatch rows, the loopback and power benches, or a change of rx_only while enabled
+at the transistor level.

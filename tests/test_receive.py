@@ -90,6 +90,32 @@ def test_flatness_of_receive_points(tmp_path, capsys):
     assert result["rx_high"] == pytest.approx(-2.5, abs=0.05)
 
 
+def test_flatness_point_with_dead_q_pins(tmp_path, capsys):
+    reference = rx_record(tmp_path / "ref.txt", SOURCE * db_to_ratio(-3), 0.0)
+    time = time_points(3 / F_BB, 15e9)
+    rx_i, _ = quadrature(time, SOURCE * db_to_ratio(-4), 0.0)
+    dead = write_record(tmp_path / "dead.txt", time, rx_i, np.zeros_like(rx_i), names=RX_NAMES)
+    healthy = rx_record(tmp_path / "healthy.txt", SOURCE * db_to_ratio(-4),
+                        SOURCE * db_to_ratio(-4 - 60), f_lo=5e9)
+    result = figures(["flatness", "--receive", "--signal", "rx_i", "--amp", "0.01",
+                      "--ref", f"{reference}:2e9:200e6",
+                      "--point", f"rx_high={dead}:5e9:200e6",
+                      "--image", f"rx_image_dead={dead}:5e9:200e6",
+                      "--image", f"rx_image_healthy={healthy}:5e9:200e6"], capsys)
+
+    # the I pair alone reads the same whether or not Q is alive
+    assert result["rx_high"] == pytest.approx(-1, abs=0.05)
+    assert result["rx_image_dead"] == pytest.approx(0, abs=0.05)
+    assert result["rx_image_healthy"] == pytest.approx(-60, abs=0.2)
+
+
+def test_image_without_receive_is_refused(tmp_path):
+    reference = rx_record(tmp_path / "ref.txt", SOURCE, 0.0)
+    assert main(["flatness", "--amp", "0.01", "--ref", f"{reference}:2e9:200e6",
+                 "--point", f"gain={reference}:2e9:200e6",
+                 "--image", f"image={reference}:2e9:200e6"]) != 0
+
+
 # compression of the receive path through a tanh limiter at the pins
 
 GAIN = 0.7

@@ -85,16 +85,25 @@ def run_loopback(options):
 
 
 def run_flatness(options):
-    names = [point[0] for point in options.point]
+    names = [point[0] for point in options.point + options.image]
     if len(set(names)) < len(names) or "gain_ref_db" in names:
         raise MeasurementError("point names must be unique and not gain_ref_db")
     path, f_lo, f_bb = options.ref
     reference = (read_record(path, options.signal), f_lo, f_bb)
     points = [(name, read_record(path, options.signal), f_lo, f_bb)
               for name, path, f_lo, f_bb in options.point]
+    if options.image and not options.receive:
+        raise MeasurementError("--image needs --receive")
     if options.receive:
-        return flatness(reference, points, options.amp, options.periods, receive_gain,
-                        "rx_gain_ref_db")
+        figures = flatness(reference, points, options.amp, options.periods, receive_gain,
+                           "rx_gain_ref_db")
+
+        # the Q pins at each point, which the I-pair gain cannot see
+        for name, path, f_lo, f_bb in options.image:
+            image = dict(receive(read_record(path, "rx_i"), f_lo, f_bb, options.amp,
+                                 options.periods))["rx_image_dbc"]
+            figures.append((name, image))
+        return figures
     return flatness(reference, points, options.amp, options.periods)
 
 
@@ -152,6 +161,9 @@ def build_parser():
     sub.add_argument("--periods", type=count, default=2)
     sub.add_argument("--receive", action="store_true",
                      help="receive gain from the rx_i and rx_q columns")
+    sub.add_argument("--image", type=named_point, action="append", default=[],
+                     metavar="NAME=FILE:F_LO:F_BB",
+                     help="receive image of a record, printed as NAME (with --receive)")
 
     sub = command("compression", run_compression, "output 1 dB compression point")
     sub.add_argument("--f-lo", type=positive, required=True)

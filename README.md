@@ -126,13 +126,14 @@ The project needs the `signoff` command (the sign-off tool of this machine), ngs
 | `make typical` | builds the sequencer and runs the whole chain with it at typical (`CORNER=slow` or `fast` for another corner), printing gain_db, settle_ns and ready_ns |
 | `make layout` | draws the core into `build/layout/tx_core.gds` (`make layout-picture` remakes `doc/tx_core_layout.png`) |
 | `make check` | the measurement tests, then draws the core, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
-| `make crossings` | block benches and the chain's gain and compression at the crossings, once, outside CI (about 20 minutes on 8 cores) |
+| `make crossings` | block benches and the chain's gain and compression, transmit and receive, at the crossings, once, outside CI (`JOBS=5` gave 21 minutes) |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its slack at slow and fast |
 | `make sequencer-cells` | the synthesized sequencer as a SPICE subcircuit of kit cells, for the power-down bench |
 | `make model-parameters` | the model bench at typical, written to `model/upconverter_model_tt.txt` for the sequencer's testbench |
-| `make model-sweeps` | the model bench at each corner into `build/model`, then the model's gain from 0.1 to 6 GHz and its AM-AM and AM-PM |
+| `make -j3 model-sweeps` | the model bench at each corner into `build/model`, then the model's gain from 0.1 to 6 GHz and its AM-AM and AM-PM |
+| `make -j3 receive-sweep` | the receive gain from 0.1 to 6 GHz LO at each corner in the receive-only mode, into `build/receive_sweep` (about 10 minutes a corner) |
 | `make power-blocks` | each block's supply current and power at 5 GHz LO, typical, into `build/power_blocks/figures.txt` |
-| `make datasheet-plots` | the datasheet's plots from `build/model` and the last `make check` |
+| `make datasheet-plots` | the datasheet's plots from `build/model`, `build/receive_sweep` and the last `make check` |
 | `signoff sim signoff/upconverter.toml BENCH --corner tt` | one bench at one corner while designing |
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed stands in `signoff/pending`.
@@ -141,12 +142,12 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 | folder | holds |
 |---|---|
-| netlist | one block a file: bias_tree, lo_buffer, tx_core (mixer and pre-PA, with the small subcircuits it is built from), pa_driver, inductor, and the analog top iq_upconverter |
+| netlist | one block a file: bias_tree, lo_buffer, tx_core (mixer and pre-PA, with the small subcircuits it is built from), rx_mixer, pa_driver, inductor, and the analog top iq_upconverter |
 | layout | tx_core.py, the klayout.db script of the core |
 | rtl | wake_sequencer.sv |
 | model | upconverter_model.sv, the real-number model, and its typical parameters |
 | flow | the stock-flow configuration, constraints and scripts of the sequencer, and the generator of its cell netlist |
-| bench | the ngspice testbenches, their shared sources and loads, the d_cosim wrapper of the sequencer, bench/measure (Python), the model bench (bench/model), the sequencer's Icarus testbenches (bench/logic), and the crossings run (bench/blocks, bench/crossings.toml, bench/crossings.py) |
+| bench | the ngspice testbenches, their shared sources and loads, the d_cosim wrapper of the sequencer, bench/measure (Python), the model bench (bench/model), the sequencer's Icarus testbenches (bench/logic), the held chain shared by the block, loop-gain and model decks (bench/held_chain.spice), the runs outside CI (bench/blocks, bench/crossings.toml and bench/crossings.py; bench/power_blocks.*; bench/receive_sweep.*) |
 | signoff | the two configurations, the copied limits and the pending list |
 | tests | pytest of the measurement code, with its synthesized inputs in tests/cases, and the planted faults in tests/faults |
 | doc | datasheet, design review, design notes, the crossings, the plots and the script that makes them |
