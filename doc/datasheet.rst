@@ -1,15 +1,20 @@
 IQ upconverter
 ==============
 
-The IQ upconverter is the transmit path of a duty-cycled, stepped-frequency dielectric
-sensing chip in IHP SG13G2. It takes a quadrature baseband and a quadrature LO and
-drives a 100 ohm differential load with the upper sideband (f_LO + f_BB). It runs from
-one supply of 1.08 to 1.32 V over -40 to 85 C and covers LO frequencies from 0.1 to
-5 GHz, with at least 8 dB of conversion gain at 2 GHz. A small sequencer brings it up in
-order after enable, and the output settles within 113 ns of enable at every corner.
+The IQ upconverter is the transmit and receive path of a duty-cycled,
+stepped-frequency dielectric sensing chip in IHP SG13G2. It takes a quadrature baseband
+and a quadrature LO and drives a 100 ohm differential load with the upper sideband
+(f_LO + f_BB). The tone that comes back through the material at f_LO + f_BB enters a
+passive receive mixer on the same LO buffers, which turns it down to f_BB in I and Q,
+so the complex baseband carries the material's amplitude and phase. It runs from one
+supply of 1.08 to 1.32 V over -40 to 85 C and covers LO frequencies from 0.1 to 5 GHz,
+with at least 8 dB of conversion gain at 2 GHz. A small sequencer brings it up in order
+after enable, and the output settles within 96 ns of enable at every corner. With
+rx_only high the pre-PA and the PA stay off and only the receive path comes up.
 
 The analog blocks are hand-written SPICE with the PDK's sg13_lv MOS, rppd resistors
-and cap_cmim capacitors. The mixer and pre-PA are drawn as one cell, ``tx_core``. The sequencer is
+and cap_cmim capacitors. The transmit mixer and pre-PA are drawn as one cell,
+``tx_core``, and the receive mixer is not drawn yet. The sequencer is
 SystemVerilog, and a real-number SystemVerilog model stands in for the whole path in
 chip-level simulation.
 
@@ -23,9 +28,11 @@ Block diagram
                                  v                                               v
    bb_ip/bb_in  --> tx_core: mixer --L (x4)--> pre-PA --L (x2)--> PA driver --> out_p/out_n
    bb_qp/bb_qn       (I and Q quads)       (I and Q summed                    (100 ohm)
-                                            at its outputs)
-   iref --> bias tree --> every stage
-   clk, rst_n, enable --> wake-up sequencer --> bias_en, lo_en, pa_en, ready
+                                 |          at its outputs)
+                                 v gates
+   rf_p/rf_n --> rx_mixer (25 % windows) --> rx_ip/rx_in, rx_qp/rx_qn
+   iref --> bias tree --> every stage, and the receive common mode
+   clk, rst_n, enable, rx_only --> wake-up sequencer --> bias_en, lo_en, tx_en, pa_en, ready
 
 .. list-table::
    :header-rows: 1
@@ -46,6 +53,11 @@ Block diagram
        thresholds do. The Q inverters drive the opposite output, so the upper sideband
        adds and the lower one cancels. Each input is reached through a 2 nH series
        inductor.
+   * - Receive mixer
+     - Eight branches of two NMOS switches in series (20 um each), one gated by an I
+       line and one by a Q line, so each branch conducts for a quarter of the LO
+       period. The input is AC-coupled through 3.75 pF and biased through 2 kohm from a
+       common mode that tracks the LO's low level.
    * - PA driver
      - A pseudo-differential cascode (150 um bottom, 300 um cascode a side) at about
        11 mA a side, with 0.5 nH shunt peaking. It is reached from the pre-PA through
@@ -54,7 +66,8 @@ Block diagram
      - Mirrors the 50 uA reference to every stage and powers each stage down with
        stacked off devices.
    * - Sequencer
-     - Raises bias_en at once, then lo_en, pa_en and ready from a gated 50 MHz clock.
+     - Raises bias_en at once, then lo_en with tx_en, pa_en and ready from a gated
+       50 MHz clock. With rx_only high it leaves tx_en and pa_en low.
 
 Inductors
 ~~~~~~~~~
@@ -120,17 +133,62 @@ The analog top is the subcircuit ``iq_upconverter`` and the sequencer is the mod
        sequencer's timing has no recovery check against the gated clock.
    * - enable
      - input
-     - Asserted high to bring the transmit path up, asynchronous to clk.
+     - Asserted high to bring the IP up, asynchronous to clk.
+   * - rx_only
+     - input
+     - Asserted high for the receive-only mode. It is taken with enable and may
+       change while the IP is enabled.
+   * - rf_p, rf_n
+     - input
+     - Receive input from a 100 ohm differential source, 50 ohm a side. It carries
+       no DC and is AC-coupled inside the IP.
    * - out_p, out_n
      - output
      - Differential output into 100 ohm, with 50 fF of pad a pin.
+   * - rx_ip, rx_in, rx_qp, rx_qn
+     - output
+     - Receive baseband, I and Q differential, for a load of at most 1 pF a pin and
+       at least 20 kohm across each pair. The common mode follows the LO's low level
+       (about 0.2 V at typical).
    * - ready
      - output
-     - Asserted once the output has settled.
-   * - bias_en, lo_en, pa_en
+     - Asserted once the enabled paths have settled.
+   * - bias_en, lo_en, tx_en, pa_en
      - internal
      - Sequencer outputs into the analog top. They enable the bias tree and the
-       pre-PA, the LO buffers, and the PA driver.
+       receive mixer's common mode, the LO buffers, the pre-PA, and the PA driver.
+
+Modes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - enable
+     - rx_only
+     - Blocks on
+     - ready after enable
+   * - Power-down
+     - low
+     - either
+     - none, every node at a rail
+     - stays low
+   * - Sensing
+     - high
+     - low
+     - every block, both paths
+     - 119 ns
+   * - Receive only
+     - high
+     - high
+     - bias tree, LO buffers and receive mixer
+     - 99 ns
+
+In the sensing mode the transmit output and the receive baseband are both live, and
+the chip's own path through the material closes the loop between them. A change of
+rx_only while enabled takes ready low, takes pa_en and then tx_en down (or tx_en and
+then pa_en up) one clock apart, and raises ready again four clocks later.
 
 Operating conditions
 --------------------
@@ -196,13 +254,14 @@ With I = A cos(2 pi f_BB t) and Q = A sin(2 pi f_BB t), the upper sideband is wa
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``.ci/run`` on commit 35bd561, in a fresh clone
+The figures below come from one run of ``.ci/run`` on commit 0b54ab9, in a fresh clone
 with an empty HOME, which runs ``make check`` (``signoff run`` on ``signoff/tx_core.toml``, then on
 ``signoff/upconverter.toml``). The corners are typical (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, -40 C, worst-case resistors and capacitors) and fast (ff, 1.32 V, 85 C,
 best-case resistors and capacitors). In every chain run the mixer and pre-PA are the
-extracted core (capacitance only), the LO buffers, bias tree and PA driver are
-schematic transistors, and the inductors are lumped models. Min and max are taken over the three corners, with
+extracted core (capacitance only), the LO buffers, bias tree, receive mixer and PA
+driver are schematic transistors, and the inductors are lumped models. The receive mixer
+is on the LO lines in every run, with its input terminated. Min and max are taken over the three corners, with
 the corner that sets them in parentheses, and typ is the typical corner. Rows marked
 "project" are the project's own, and every other limit is the specification's.
 
@@ -218,44 +277,44 @@ the corner that sets them in parentheses, and typ is the typical corner. Rows ma
      - Unit
      - Note
    * - Conversion gain, 2 GHz LO, 200 MHz baseband
-     - 12.16 (slow)
-     - 13.16
-     - 13.16 (tt)
+     - 11.36 (slow)
+     - 12.91
+     - 12.91 (tt)
      - at least 8
      - dB
      -
    * - Conversion gain, 2 GHz LO, each corner at 85 C (project)
-     - 9.45 (slow)
-     - 11.68
-     - 12.32 (fast)
+     - 8.89 (slow)
+     - 11.47
+     - 12.19 (fast)
      - at least 8
      - dB
      -
    * - Gain at 0.1 GHz LO (10 MHz baseband) less gain at 2 GHz
-     - -0.01 (fast)
-     - 1.19
-     - 2.42 (slow)
+     - 0.11 (fast)
+     - 1.43
+     - 3.21 (slow)
      - -6 to 6
      - dB
      -
    * - Gain at 5 GHz LO (200 MHz baseband) less gain at 2 GHz
-     - -0.77 (slow)
-     - -0.10
-     - 0.17 (fast)
+     - -3.08 (slow)
+     - -0.77
+     - -0.56 (fast)
      - -6 to 6
      - dB
      -
    * - Gain at 6 GHz LO less gain at 2 GHz, stretch
-     - -1.01 (slow)
-     - 0.54
-     - 1.12 (fast)
+     - -4.91 (slow)
+     - -0.65
+     - 0.19 (fast)
      - -6 to 6
      - dB
      -
    * - Output 1 dB compression, 2 GHz LO
-     - -1.71 (slow)
+     - -1.84 (slow)
      - -0.36
-     - -0.01 (fast)
+     - 0.12 (fast)
      - at least -4
      - dBm
      - a
@@ -268,43 +327,43 @@ the corner that sets them in parentheses, and typ is the typical corner. Rows ma
      -
    * - Unwanted sideband, 2 GHz LO, worst of 30 mismatch samples
      -
-     - -39.4
+     - -40.1
      -
      - at most -28
      - dBc
      - a, b
    * - LO feedthrough, 2 GHz LO, worst of 30 mismatch samples, stretch
      -
-     - -29.8
+     - -27.3
      -
      - at most -35
      - dBc
      - b, c
    * - Unwanted sideband, 2 GHz LO, without mismatch
      -
-     - -50.0
+     - -49.5
      -
      -
      - dBc
      - i
    * - LO feedthrough, 2 GHz LO, without mismatch
      -
-     - -62.3
+     - -64.0
      -
      -
      - dBc
      - i
    * - Output envelope within 1 dB after enable, 1 GHz LO, 20 MHz baseband
-     - 98.4 (fast)
-     - 107.7
-     - 112.5 (slow)
+     - 90.5 (fast)
+     - 95.3
+     - 95.3 (tt)
      - at most 150
      - ns
      - d
    * - Whole chain with the sequencer, gain at 1 GHz LO, 20 MHz baseband
-     - 14.13 (fast)
-     - 15.35
-     - 15.35 (tt)
+     - 14.10 (fast)
+     - 15.26
+     - 15.26 (tt)
      - at least 8
      - dB
      - d
@@ -318,42 +377,42 @@ the corner that sets them in parentheses, and typ is the typical corner. Rows ma
    * - Power-down supply current, fast corner
      -
      -
-     - 2.43
+     - 2.76
      - at most 5
      - uA
      - f
    * - Active power, 5 GHz LO, small-signal baseband, typical corner
      -
-     - 57.1
+     - 57.7
      -
      - at most 64
      - mW
      -
    * - Pre-PA loop phase margin
      - 115.1 (fast)
-     - 115.3
+     - 115.2
      - 117.2 (slow)
      - at least 45
      - degrees
      - g
    * - Pre-PA start-up from either rail
-     - 47.9 (fast)
-     - 55.9
-     - 63.7 (slow)
+     - 48.8 (fast)
+     - 57.0
+     - 65.0 (slow)
      - at most 150
      - ns
      -
    * - Model gain at 2 GHz LO against the transistors, magnitude
-     - 0.05 (fast)
-     - 0.16
-     - 0.37 (slow)
+     - 0.11 (fast)
+     - 0.26
+     - 0.59 (slow)
      - at most 1
      - dB
      - h
    * - Model gain at 2 GHz LO (project)
-     - 12.26 (fast)
-     - 13.32
-     - 13.32 (tt)
+     - 11.94 (slow)
+     - 13.17
+     - 13.17 (tt)
      - at least 8
      - dB
      - h
@@ -365,8 +424,9 @@ a. The specification holds these rows on schematic transistors. They run here wi
 b. Held at the typical corner over 30 fixed-seed samples of the PDK's mismatch models,
    untrimmed.
 c. Not met. The worst sample is set by the channel-length mismatch of the mixer switches
-   (Design notes, LO feedthrough under mismatch). Three of the 30 samples lie above
-   -35 dBc.
+   (Design notes, LO feedthrough under mismatch). Five of the 30 samples lie above
+   -35 dBc. Adding the receive mixer's devices changed the order in which the samples
+   are drawn, and the worst sample moved from -29.8 dBc.
 d. The whole chain with the sequencer in ``d_cosim`` (Icarus), enable at 20 ns.
 e. Read from the ``wakeup`` bench, which runs the sequencer and its PDK buffers alone
    with the clock and enable of the transmit bench.
@@ -377,16 +437,152 @@ g. The loop-gain bench builds the pre-PA from its schematic pieces, with the mix
 h. From the ``model`` bench of the run above, which builds the model from block runs
    and runs the chain's transistors at 2 GHz in the same command. See Model.
 i. The systematic part of the two mismatch rows, from ``signoff sim
-   signoff/upconverter.toml sideband --corner tt --samples 0`` on the same design (core
-   extracted). These rows are not in the run above and have no limit of their own.
+   signoff/upconverter.toml sideband --corner tt --samples 0`` on commit 2bd0757 (core
+   extracted), which also gives -83.1 dBc of receive image. These rows are not in the
+   run above and have no limit of their own.
+
+Receive path
+~~~~~~~~~~~~
+
+The receive rows below are the project's own (the specification locks none), from the
+same run. Except where a note says otherwise, they come from the transmit decks in the
+sensing mode, with both paths running and the receive source at 2.2 GHz behind 50 ohm a
+side, and the receive baseband loaded with 1 pF a pin and 20 kohm across each pair.
+Receive gain is the differential amplitude of one baseband pair at f_BB over the
+differential open-circuit amplitude of the receive source, with the input at
+f_LO + f_BB. The image is the component of rx_i + j rx_q at -f_BB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 9 12 13 8 6
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Note
+   * - Receive gain, 2 GHz LO, 200 MHz baseband
+     - -3.84 (fast)
+     - -3.07
+     - -2.73 (slow)
+     - at least -6
+     - dB
+     -
+   * - Receive gain at 0.1 GHz LO (10 MHz baseband) less that at 2 GHz
+     - -0.10 (slow)
+     - 0.07
+     - 0.56 (fast)
+     - -6 to 6
+     - dB
+     -
+   * - Receive gain at 5 GHz LO less that at 2 GHz
+     - -1.40 (fast)
+     - -0.98
+     - -0.85 (slow)
+     - -6 to 6
+     - dB
+     -
+   * - Receive image, 2 GHz LO, without mismatch
+     - -90.5 (slow)
+     - -83.1
+     - -75.2 (fast)
+     - at most -40
+     - dBc
+     -
+   * - Receive image, 0.1 GHz LO (10 MHz baseband), without mismatch
+     - -120.0 (tt)
+     - -120.0
+     - -109.7 (fast)
+     - at most -40
+     - dBc
+     - n
+   * - Receive image, 5 GHz LO, without mismatch
+     - -69.5 (slow)
+     - -65.2
+     - -59.8 (fast)
+     - at most -40
+     - dBc
+     - n
+   * - Receive image, 2 GHz LO, worst of 30 mismatch samples
+     -
+     - -32.4
+     -
+     - at most -28
+     - dBc
+     - b
+   * - Receive input 1 dB compression, 2 GHz LO, available source power
+     - -5.78 (fast)
+     - -4.61
+     - -3.90 (slow)
+     - at least -10
+     - dBm
+     - j
+   * - Receive noise figure, double sideband, estimate
+     - 4.84 (slow)
+     - 6.66
+     - 8.74 (fast)
+     - at most 10
+     - dB
+     - k
+   * - Sensing loopback through a 20 dB T-pad, receive baseband over transmit baseband
+     - -5.33 (fast)
+     - -3.69
+     - -3.69 (tt)
+     - at least -12
+     - dB
+     - l
+   * - Receive-only power, 5 GHz LO
+     -
+     - 15.85
+     -
+     - at most 20
+     - mW
+     -
+   * - Receive baseband within 1 dB after enable, rx_only high
+     - 41.8 (fast)
+     - 42.2
+     - 42.8 (slow)
+     - at most 150
+     - ns
+     - m
+   * - Power-down supply current with rx_only high, fast corner
+     -
+     -
+     - 2.76
+     - at most 5
+     - uA
+     - f
+
+j. The compression bench steps the baseband and the receive source together, up to
+   0.6 V of open-circuit amplitude, and reads the 1 dB point of the receive gain as
+   available power into 100 ohm. Its log gives the switches' worst gate margin at that
+   point. The aim is -4 dBm, the whole transmit range, which only slow meets.
+k. ngspice has no periodic noise analysis, so ``receive_noise`` runs ``.noise`` at
+   200 MHz with the quarter-0 switches held on, which puts each I pin behind the two
+   series switches of its side. The figure is one plus the input-referred noise that
+   the receive path adds over that of a 100 ohm source at 290 K. It stands in for the
+   double-sideband figure of the switching mixer and holds no noise folded down from
+   the LO harmonics.
+l. ``loopback`` runs the transmit output through a T-pad of the PDK's rsil resistors
+   (40.9 ohm arms, 20.2 ohm shunt) into the receive input at 2 GHz LO. Into the
+   high-impedance receive input the pad passes -14.1 dB, not -20 dB, because the
+   receive gain is taken against the source's open-circuit amplitude.
+m. ``receive_settle`` runs the sequencer in ``d_cosim`` with rx_only high, 1 GHz LO and
+   an input at 1.02 GHz, enable at 20 ns. It also prints the switched side's common
+   mode at lo_en and 150 ns after enable.
+n. Rows added after the run above. The figures are its ``flatness`` records, read by
+   ``bench/measure flatness --image`` as the configuration now does. They stand for the
+   Q pins at the flatness points, which the I-pair gain cannot see.
 
 Crossings
 ~~~~~~~~~
 
-The chain's gain and compression were also run once at the crossings of the
-specification's ranges (Crossings, Results), outside CI. Every crossing is at 1.08 V,
-because the gain is shortest there. That run was made on the design before the pre-PA
-sink got its power-down stacking switch, with the core drawn and extracted.
+The chain's gain and compression, transmit and receive, were also run once at the
+crossings of the specification's ranges (Crossings, Results), outside CI, by
+``make crossings`` on commit d9b699e with the core drawn and extracted and the receive
+mixer on the LO lines. Every crossing is at 1.08 V, because the gain is shortest there.
 
 .. list-table::
    :header-rows: 1
@@ -398,15 +594,15 @@ sink got its power-down stacking switch, with the core drawn and extracted.
      - At
      - Unit
    * - Conversion gain, 2 GHz LO
-     - 8.85
+     - 8.49
      - ss, 85 C, best-case passives
-     - 13.52
-     - ff, -40 C, worst-case passives
+     - 13.01
+     - ff, -40 C, best-case passives
      - dB
    * - Output 1 dB compression, 2 GHz LO
-     - -2.78
+     - -2.81
      - ff, 85 C, worst-case passives
-     - -0.01
+     - 0.12
      - fast corner
      - dBm
    * - PA bottom device, Vds less Vdsat
@@ -415,9 +611,21 @@ sink got its power-down stacking switch, with the core drawn and extracted.
      - 349
      - fast corner
      - mV
+   * - Receive gain, 2 GHz LO
+     - -3.84
+     - fast corner
+     - -2.73
+     - slow corner
+     - dB
+   * - Receive input 1 dB compression, 2 GHz LO
+     - -6.52
+     - ff, 85 C, worst-case passives
+     - -3.85
+     - sf, -40 C, typical passives
+     - dBm
 
-The hot end costs the most gain. At typical MOS the chain gives 12.78 dB at -40 C and
-10.18 dB at 85 C, both at 1.08 V.
+The hot end costs the most gain. At typical MOS the chain gives 12.23 dB at -40 C and
+9.80 dB at 85 C, both at 1.08 V.
 
 Gain against LO frequency
 -------------------------
@@ -425,19 +633,46 @@ Gain against LO frequency
 .. figure:: gain_vs_lo.png
 
    Conversion gain of the wanted sideband against LO frequency. The lines are the model
-   (``bench/model/sweep_tb.sv`` on the parameter files that the run above wrote at each
-   corner, as ``make model-sweeps`` does), with a baseband of a tenth of the LO up to
-   200 MHz. The circles are the transistors of the run above at
-   0.1, 2, 5 and 6 GHz, and the squares are the whole chain with the sequencer at 1 GHz
-   with a 20 MHz baseband.
+   (``bench/model/sweep_tb.sv`` on the parameter files that ``make model-sweeps`` wrote
+   at each corner on commit d9b699e, whose model gains equal those of the run above),
+   with a baseband of a tenth of the LO up to 200 MHz. The circles are the transistors
+   of the run above at 0.1, 2, 5 and 6 GHz, and the squares are the whole chain with
+   the sequencer at 1 GHz with a 20 MHz baseband.
 
 The transistors are simulated only at the marked points, and the curve between them is
-the model's. It peaks near 0.4 GHz (16.2 dB at typical), falls to its lowest near
-3.6 GHz (12.0 dB at typical and 10.9 dB at slow) and rises again toward 6 GHz with
-the inductive peaking. Over the whole range the model's gain stays within 5 dB at each
-corner and above 10.8 dB. One transistor point was run in the dip to check the model
-there: a scratch copy of the run's ``gain_2g`` deck at slow with a 3.5 GHz LO and a
-175 MHz baseband (core extracted) gave 10.73 dB, where the model gives 10.87 dB.
+the model's. It peaks near 0.4 GHz (16.1 dB at typical), falls to its lowest near
+3.8 GHz (11.6 dB at typical, and 9.1 dB at slow near 4.2 GHz) and rises again toward
+6 GHz with the inductive peaking. From 0.1 to 5 GHz the model's gain spans 4.5, 6.7 and
+4.3 dB at typical, slow and fast. One transistor point was run in the dip to check the
+model there: a scratch copy of the run's ``gain_2g`` deck with a 3.5 GHz LO and a
+175 MHz baseband (core extracted, commit 2bd0757) gave 9.43 dB at slow, where the model
+gives 9.33 dB. The same copy gave 6.74 dB at slow taken to 85 C, which no row holds, so
+a sensing sweep that must keep 8 dB across the band at the hot end needs a gain trim
+or more LO drive there.
+
+The model holds the conversion factor at its 5 GHz value above 5 GHz, while the
+transistors' gain at slow falls above 5 GHz (6.45 dB at 6 GHz, against 11.16 dB before
+the receive mixer's gates were added to the LO lines). At 6 GHz the model therefore
+reads 4.1 dB above the transistors at slow (10.50 dB), and its curve above 5 GHz must
+not be used at the slow corner.
+
+Receive gain against LO frequency
+---------------------------------
+
+.. figure:: receive_gain_vs_lo.png
+
+   Receive gain against LO frequency, with the input at f_LO + f_BB and a baseband of
+   a tenth of the LO up to 200 MHz. The lines are ``make receive-sweep`` on commit
+   d9b699e, which runs ``bench/receive_sweep.sp`` at each corner in the receive-only
+   mode (schematic transistors, core extracted, pre-PA and PA off) at nine LO
+   frequencies. The circles are the sensing-mode rows of the run above at 0.1, 2 and
+   5 GHz.
+
+The receive gain is highest near 0.5 GHz (-2.1 dB at typical) and falls toward 6 GHz,
+where each 42 ps window is not much longer than the LO buffers' edges (-4.7 dB at
+typical and -6.1 dB at fast at 6 GHz, outside the receive rows). The 0.1 GHz point sits within 0.6 dB of the 2 GHz point at every corner.
+In the receive-only mode the 2 GHz gain equals the sensing mode's to within 0.002 dB,
+so the transmit path running beside it costs the receive path nothing measurable.
 
 Compression
 -----------
@@ -446,11 +681,11 @@ Compression
 
    Output power, gain and phase turn against the baseband amplitude of one channel at
    2 GHz LO and 200 MHz baseband, from the model (``bench/model/sweep_tb.sv`` on the
-   run's parameter files). The crosses
+   parameter files of ``make model-sweeps`` on commit d9b699e). The crosses
    are the block runs that the model's AM-AM and AM-PM table comes from, and the dotted
    lines are the output 1 dB compression of the transistors in the run above.
 
-The model's 1 dB point reads 1.0 to 1.6 dB above the transistors' (0.75 dBm against
+The model's 1 dB point reads 1.0 to 1.5 dB above the transistors' (0.77 dBm against
 -0.36 dBm at typical). Its compression table is taken with the LO held, so it holds the
 compression of the pre-PA and the PA but not that of the switching mixer. The phase turns
 by less than 1.2 degrees over the whole sweep.
@@ -459,28 +694,44 @@ Wake-up
 -------
 
 On enable, the sequencer asserts bias_en at once. Two clocks of synchronizer later it
-asserts lo_en, then pa_en one clock after that, and ready three clocks after pa_en. With
-enable 1 ns after a rising clk edge, the timing is as below at every corner.
+asserts lo_en, and in the sensing mode tx_en with it, then pa_en one clock after that,
+and ready three clocks after pa_en. With rx_only high, tx_en and pa_en stay low and
+ready follows lo_en by three clocks. With enable 1 ns after a rising clk edge, the
+timing is as below at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Event
-     - Time after enable (ns)
+     - Sensing, after enable (ns)
+     - Receive only, after enable (ns)
    * - bias_en
+     - under 1
      - under 1
    * - lo_en
      - 39
+     - 39
+   * - tx_en
+     - 39
+     - stays low
    * - pa_en
      - 59
+     - stays low
    * - Output envelope within 1 dB of its settled value
-     - 98.4 to 112.5 (107.7 at typical)
+     - 90.5 to 95.3 (95.3 at typical)
+     -
+   * - Receive baseband within 1 dB of its settled value
+     -
+     - 41.8 to 42.8 (42.2 at typical)
    * - ready
      - 119
+     - 99
 
-The sequencer times come from the ``wakeup`` bench and the envelope from the
-``transmit`` bench of the run above. In these runs ready rises after the envelope has
-settled, at every corner. Enable is asynchronous, and an enable that arrives while clk
+The sequencer times come from the ``wakeup`` bench, the envelope from the
+``transmit`` bench and the receive baseband from the ``receive_settle`` bench of the run
+above. The receive-only sequencer times are the edges that the sequencer's testbench
+checks in Icarus, because no transistor bench prints them. In these runs ready rises
+after the enabled path has settled, at every corner. Enable is asynchronous, and an enable that arrives while clk
 is low brings lo_en, pa_en and ready up to one clock period earlier. Only the phase in
 the table has been simulated with the transistors.
 
@@ -490,20 +741,27 @@ the table has been simulated with the transistors.
    baseband, with the sequencer's outputs below, from the ``transmit`` record of the run
    above (schematic transistors with the core extracted, the sequencer in ``d_cosim``).
 
-On disable, ready and pa_en fall first, then lo_en and then bias_en, one clock apart,
-and the clock gate then closes.
+On disable, ready and pa_en fall first, then tx_en with lo_en, and then bias_en, one
+clock apart, and the clock gate then closes. The synchronizer carries enable and the
+transmit request (enable with rx_only low), so a disable empties every flop whatever
+rx_only does. A change of rx_only while enabled takes ready low, takes pa_en and then
+tx_en down (or tx_en and then pa_en up) one clock apart, and raises ready again four
+clocks later.
 
 Power
 -----
 
-The supply draws 57.1 mW at the typical corner with a 5 GHz LO and a small-signal
-baseband (``power`` bench of the run above). The breakdown below comes from a scratch
-copy of the same bench at the typical corner, on schematic transistors with the core
-extracted, with each block of the analog top fed through a 0 V source of its own and
-averaged over the same 10 ns. Its total equals the run above. Each block's peaking inductors count with it.
-The bias tree's share includes the reference copies that it delivers into the LO
-buffers and the PA driver, while the pre-PA diode's 0.47 mA counts with the core. The
-50 uA into iref comes from a supply of its own and is not counted.
+The supply draws 57.7 mW at the typical corner with a 5 GHz LO and a small-signal
+baseband in the sensing mode (``power`` bench of the run above), and 15.9 mW in the
+receive-only mode. The breakdown below is the output of ``make power-blocks`` on commit
+d9b699e, which runs ``bench/power_blocks.sp`` at the typical corner on schematic
+transistors with the core extracted, with each block of the analog top fed through a
+0 V source of its own and averaged over the same 10 ns as the ``power`` bench, and
+writes ``build/power_blocks/figures.txt``. Its total equals the supply's own current
+to within 1 uW. Each block's peaking inductors count with it. The bias tree's share
+includes the reference copies that it delivers into the LO buffers, the PA driver and
+the receive mixer, while the pre-PA diode's 0.47 mA counts with the core. The 50 uA
+into iref comes from a supply of its own and is not counted.
 
 .. list-table::
    :header-rows: 1
@@ -512,29 +770,31 @@ buffers and the PA driver, while the pre-PA diode's 0.47 mA counts with the core
      - Current (mA)
      - Power (mW)
    * - Bias tree
-     - 0.61
-     - 0.73
+     - 0.71
+     - 0.85
    * - LO buffer I
-     - 6.06
-     - 7.28
+     - 6.15
+     - 7.38
    * - LO buffer Q
-     - 6.06
-     - 7.28
+     - 6.15
+     - 7.38
    * - tx_core (the pre-PA, the mixer draws none)
      - 12.07
      - 14.48
+   * - Receive mixer (its common-mode source)
+     - 0.19
+     - 0.23
    * - PA driver
-     - 22.83
+     - 22.82
      - 27.39
    * - Total
-     - 47.62
-     - 57.15
+     - 48.09
+     - 57.71
 
-In power-down the IP draws 2.43 uA at the fast corner (1.32 V, 85 C) with clk, the LO and
+In power-down the IP draws 2.76 uA at the fast corner (1.32 V, 85 C) with clk, the LO and
 the baseband running, with the synthesized sequencer as the PDK's cells on the same
-supply (``powerdown`` bench of the run above). A scratch copy of that deck with a sense
-source on each part gave 0.27 uA for the sequencer's cells and 0.08 uA for its four
-output buffers, of which about 4 nA comes from clk.
+supply (``powerdown`` bench of the run above), whether rx_only is low or high. Every
+node of the receive mixer then sits at a rail.
 
 Model
 -----
@@ -544,9 +804,9 @@ simulation. It computes the complex envelope of the wanted sideband at the load 
 baseband, the LO frequency and the three enables. Its small-signal gain is the product
 of a conversion factor at the LO frequency and the responses of the held mixer path, the
 pre-PA and the PA at the sideband frequency. The AM-AM and AM-PM curves of the back end
-then bend it, and each enable scales it by its own first-order settling. It does not
-model the unwanted sideband, LO feedthrough, harmonics, noise, supply current or
-mismatch, and the sequencer is not part of it.
+then bend it, and each of the four enables scales it by its own first-order settling.
+It does not model the receive path, the unwanted sideband, LO feedthrough, harmonics,
+noise, supply current or mismatch, and the sequencer is not part of it.
 
 .. list-table::
    :header-rows: 1
@@ -555,7 +815,7 @@ mismatch, and the sequencer is not part of it.
    * - Port
      - Type
      - Description
-   * - bias_en, lo_en, pa_en
+   * - bias_en, lo_en, tx_en, pa_en
      - logic in
      - Enables, as the sequencer drives them.
    * - bb_i, bb_q
@@ -589,8 +849,8 @@ transistor runs of one corner with the core extracted:
        2.2 GHz stepped from 2 to 200 mV with the LO held. Above the last level the
        output is held.
    * - settle
-     - Time constants of the bias, LO and PA enables in ns, each from the envelope of a
-       run that raises that enable alone.
+     - Time constants of the bias, LO, pre-PA and PA enables in ns, each from the
+       envelope of a run that raises that enable alone.
 
 The parameters are generated by the ``model`` bench (``bench/model/run.py``), which runs
 the block decks and the chain at one corner, writes ``upconverter_model.txt`` in its run
@@ -616,57 +876,58 @@ plus the flatness figures.
      - fast transistors
    * - Gain, 0.1 GHz LO (dB)
      - 14.34
-     - 14.35
+     - 14.34
      - 14.58
-     - 14.58
+     - 14.57
+     - 12.29
      - 12.30
-     - 12.31
    * - Gain, 1 GHz LO, 20 MHz baseband (dB)
-     - 15.41
-     - 15.35
-     - 14.88
-     - 14.70
-     - 14.09
-     - 14.13
+     - 15.38
+     - 15.26
+     - 14.72
+     - 14.35
+     - 14.04
+     - 14.10
    * - Gain, 2 GHz LO (dB)
-     - 13.32
-     - 13.16
-     - 12.53
-     - 12.16
-     - 12.26
-     - 12.32
+     - 13.17
+     - 12.91
+     - 11.94
+     - 11.36
+     - 12.08
+     - 12.19
    * - Gain, 5 GHz LO (dB)
-     - 13.26
-     - 13.06
-     - 11.77
-     - 11.40
-     - 12.44
-     - 12.49
+     - 12.68
+     - 12.15
+     - 9.49
+     - 8.28
+     - 11.37
+     - 11.62
    * - Gain, 6 GHz LO (dB)
-     - 14.44
-     - 13.70
-     - 12.78
-     - 11.16
-     - 13.54
-     - 13.44
+     - 13.86
+     - 12.27
+     - 10.50
+     - 6.45
+     - 12.47
+     - 12.37
    * - Output 1 dB compression (dBm)
-     - 0.75
+     - 0.77
      - -0.36
-     - -0.73
-     - -1.71
-     - 1.58
-     - -0.01
+     - -0.79
+     - -1.84
+     - 1.57
+     - 0.12
 
 The specification asks for the model's 2 GHz gain within 1 dB of the transistors' at
-each corner, and it agrees within 0.37 dB. At the simulated points from 0.1 to 5 GHz
-the model tracks the transistors within 0.4 dB. Above 5 GHz the conversion factor is held at its 5 GHz value,
-and at 6 GHz the model reads high by up to 1.6 dB (slow). Its 1 dB point reads 1.0 to
-1.6 dB above the transistors' (see Compression), so chip-level runs that lean on the
-back end's compression should allow for that.
+each corner, and it agrees within 0.59 dB (slow). At 0.1 and 1 GHz the model tracks the
+transistors within 0.4 dB. At 5 GHz it reads 0.5 dB high at typical and 1.2 dB high at
+slow, and above 5 GHz, where the conversion factor is held at its 5 GHz value, it reads
+high by up to 4.1 dB (slow, 6 GHz). Its 1 dB point reads 1.0 to 1.5 dB above the
+transistors' (see Compression), so chip-level runs that lean on the back end's
+compression should allow for that.
 
 The model figures come from the ``model`` bench of the run above at tt, slow and fast.
 Its own chain runs at 2 GHz give the same transistor gain as the ``gain_2g`` rows
-(13.16, 12.16 and 12.32 dB).
+(12.91, 11.36 and 12.19 dB).
 
 Wake-up sequencer
 -----------------
@@ -704,10 +965,10 @@ against both clk edges (Design notes, Clock-gating check lost in a timing loop).
      - 0
    * - Worst setup or hold slack, slow corner, 5 % derate
      - at least 0 ns
-     - 0.337 ns
+     - 0.327 ns
    * - Worst setup or hold slack, fast corner, 5 % derate
      - at least 0 ns
-     - 0.139 ns
+     - 0.136 ns
 
 Core layout
 -----------

@@ -18,61 +18,81 @@ The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They d
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 35bd561, in a fresh clone with an empty HOME, which runs `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit and wake-up runs, and as its synthesized kit cells in the power-down run. The model rows come from the model, built at each corner from block runs with the core extracted.
+The figures below come from one run of `.ci/run` on commit 0b54ab9, in a fresh clone with an empty HOME, which runs `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). Both configurations ended with SIGNOFF PASS. The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, receive mixer, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit, wake-up and receive settling runs, and as its synthesized kit cells in the power-down run. The model rows come from the model, built at each corner from block runs with the core extracted. Every transmit row is held with the receive mixer on the LO lines and its input terminated.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| conversion gain, 2 GHz LO, 200 MHz baseband (dB) | at least 8 | 13.16 | 12.16 | 12.32 | met |
-| conversion gain with the corner taken to 85 C (dB), own row | at least 8 | 11.68 | 9.45 | 12.32 | met |
-| gain at 0.1 GHz less gain at 2 GHz (dB) | -6 to 6 | 1.19 | 2.42 | -0.01 | met |
-| gain at 5 GHz less gain at 2 GHz (dB) | -6 to 6 | -0.10 | -0.77 | 0.17 | met |
-| output 1 dB compression, 2 GHz LO (dBm) | at least -4 | -0.36 | -1.71 | -0.01 | met |
+| conversion gain, 2 GHz LO, 200 MHz baseband (dB) | at least 8 | 12.91 | 11.36 | 12.19 | met |
+| conversion gain with the corner taken to 85 C (dB), own row | at least 8 | 11.47 | 8.89 | 12.19 | met |
+| gain at 0.1 GHz less gain at 2 GHz (dB) | -6 to 6 | 1.43 | 3.21 | 0.11 | met |
+| gain at 5 GHz less gain at 2 GHz (dB) | -6 to 6 | -0.77 | -3.08 | -0.56 | met |
+| output 1 dB compression, 2 GHz LO (dBm) | at least -4 | -0.36 | -1.84 | 0.12 | met |
 | PA bottom device, Vds less Vdsat at the operating point (mV), own row | at least 50 | 216 | 79 | 349 | met |
-| unwanted sideband, worst of 30 mismatch samples (dBc) | at most -28 | -39.4 | | | met |
-| envelope within 1 dB after enable, with the sequencer (ns) | at most 150 | 107.7 | 112.5 | 98.4 | met |
-| power-down current (uA), with the synthesized sequencer | at most 5 | | | 2.43 | met |
-| active power, 5 GHz LO (mW) | at most 64 | 57.1 | | | met |
-| whole chain with the sequencer, gain at 1 GHz LO (dB) | at least 8 | 15.35 | 14.70 | 14.13 | met |
+| unwanted sideband, worst of 30 mismatch samples (dBc) | at most -28 | -40.1 | | | met |
+| envelope within 1 dB after enable, with the sequencer (ns) | at most 150 | 95.3 | 93.2 | 90.5 | met |
+| power-down current (uA), with the synthesized sequencer | at most 5 | | | 2.76 | met |
+| active power, 5 GHz LO (mW) | at most 64 | 57.7 | | | met |
+| whole chain with the sequencer, gain at 1 GHz LO (dB) | at least 8 | 15.26 | 14.35 | 14.10 | met |
 | enable to ready, enable 1 ns after a rising clk edge (ns), own row | 118 to 121 | 119.2 | 119.2 | 119.1 | met |
-| pre-PA loop phase margin (degrees) | at least 45 | 115.3 | 117.2 | 115.1 | met |
-| pre-PA start-up from either rail (ns) | at most 150 | 55.9 | 63.7 | 47.9 | met |
-| LO feedthrough, worst of 30 samples (dBc), stretch | at most -35 | -29.8 | | | open |
-| gain at 6 GHz less gain at 2 GHz (dB), stretch | -6 to 6 | 0.54 | -1.01 | 1.12 | met |
-| model gain at 2 GHz against the transistors, magnitude of the difference (dB) | at most 1 | 0.16 | 0.37 | 0.05 | met |
-| model gain at 2 GHz (dB), own row | at least 8 | 13.32 | 12.53 | 12.26 | met |
+| pre-PA loop phase margin (degrees) | at least 45 | 115.2 | 117.2 | 115.1 | met |
+| pre-PA start-up from either rail (ns) | at most 150 | 57.0 | 65.0 | 48.8 | met |
+| LO feedthrough, worst of 30 samples (dBc), stretch | at most -35 | -27.3 | | | open |
+| gain at 6 GHz less gain at 2 GHz (dB), stretch | -6 to 6 | -0.65 | -4.91 | 0.19 | met |
+| model gain at 2 GHz against the transistors, magnitude of the difference (dB) | at most 1 | 0.26 | 0.59 | 0.11 | met |
+| model gain at 2 GHz (dB), own row | at least 8 | 13.17 | 11.94 | 12.08 | met |
 | sequencer testbench around the model, failures | 0 | 0 | | | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | met |
 | sequencer routing violations in the stock flow | 0 | 0 | | | met |
-| sequencer worst slack at slow and at fast, 5 % derate (ns) | at least 0 | | 0.337 | 0.139 | met |
+| sequencer worst slack at slow and at fast, 5 % derate (ns) | at least 0 | | 0.327 | 0.136 | met |
 
-The table above predates the receive mixer. With the receive mixer on the LO lines (20 um switches), `signoff sim signoff/upconverter.toml gain_2g flatness compression power receive_noise loopback --corner tt,slow,fast` on the design of commit 4ae4e8c (core extracted, the other blocks schematic, not a clean-clone CI run) gave the transmit and receive figures below, and `signoff sim ... sideband --corner tt` the mismatch rows (30 fixed-seed samples).
+The receive rows are the project's own; the specification locks none. Receive gain is the differential amplitude of one baseband pair at f_BB over the differential open-circuit amplitude of the receive source behind its 50 ohm resistors, with the input at f_LO + f_BB, and the image is the component of rx_i + j rx_q at -f_BB. The gain, image, flatness and compression rows come from the transmit decks in the sensing mode, with both paths running.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| conversion gain, 2 GHz LO (dB) | at least 8 | 12.92 | 11.36 | 12.19 |
-| conversion gain at 85 C (dB), own row | at least 8 | 11.47 | 8.89 | 12.19 |
-| gain at 0.1 / 5 GHz less gain at 2 GHz (dB) | -6 to 6 | 1.43 / -0.77 | 3.21 / -3.08 | 0.11 / -0.56 |
-| output 1 dB compression (dBm) | at least -4 | -0.36 | -1.84 | 0.12 |
-| unwanted sideband, worst of 30 (dBc) | at most -28 | -40.1 | | |
-| active power, 5 GHz LO (mW) | at most 64 | 57.7 | | |
-| LO feedthrough, worst of 30 (dBc), stretch | at most -35 | -27.3 | | |
-| receive gain, 2 GHz LO, 200 MHz baseband (dB), own row | at least -6 | -3.07 | -2.73 | -3.84 |
-| receive gain at 0.1 / 5 GHz less gain at 2 GHz (dB), own row | -6 to 6 | 0.07 / -0.98 | -0.10 / -0.85 | 0.56 / -1.40 |
-| receive image without mismatch (dBc), own row | at most -40 | -83.1 | -90.5 | -75.2 |
-| receive image, worst of 30 (dBc), own row | at most -28 | -32.4 | | |
-| receive input 1 dB compression, available power (dBm), own row | at least -10 | -4.61 | -3.90 | -5.78 |
-| receive noise figure, DSB estimate from .noise with the quarter-0 switches held on (dB), own row | at most 10 | 6.66 | 4.84 | 8.74 |
-| sensing loopback through a 20 dB pad (dB), own row | at least -12 | -3.69 | -4.90 | -5.33 |
-| receive-only power, 5 GHz LO (mW), own row | at most 20 | 15.85 | | |
-| power-down current with rx_only high (uA), own row | at most 5 | | | 2.76 |
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| receive gain, 2 GHz LO, 200 MHz baseband (dB) | at least -6 | -3.07 | -2.73 | -3.84 | met |
+| receive gain at 0.1 GHz less that at 2 GHz (dB) | -6 to 6 | 0.07 | -0.10 | 0.56 | met |
+| receive gain at 5 GHz less that at 2 GHz (dB) | -6 to 6 | -0.98 | -0.85 | -1.40 | met |
+| receive image without mismatch at 2 GHz (dBc) | at most -40 | -83.1 | -90.5 | -75.2 | met |
+| receive image without mismatch at 0.1 GHz (dBc) | at most -40 | -120.0 | -118.1 | -109.7 | met |
+| receive image without mismatch at 5 GHz (dBc) | at most -40 | -65.2 | -69.5 | -59.8 | met |
+| receive image, worst of 30 mismatch samples (dBc) | at most -28 | -32.4 | | | met |
+| receive input 1 dB compression, available power (dBm), aim -4 | at least -10 | -4.61 | -3.90 | -5.78 | met |
+| receive noise figure, DSB estimate from .noise with the quarter-0 switches held on (dB) | at most 10 | 6.66 | 4.84 | 8.74 | met |
+| sensing loopback through a 100 ohm 20 dB T-pad (dB) | at least -12 | -3.69 | -4.90 | -5.33 | met |
+| receive-only power, 5 GHz LO (mW) | at most 20 | 15.85 | | | met |
+| receive baseband within 1 dB after enable, rx_only high (ns) | at most 150 | 42.2 | 42.8 | 41.8 | met |
+| power-down current with rx_only high (uA) | at most 5 | | | 2.76 | met |
 
-The power-down figures (2.76 uA with rx_only low, 2.76 uA high) come from `signoff sim ... wakeup powerdown --corner fast` with the new synthesized sequencer. The receive settling row (`receive_settle`, at most 150 ns) and every other row are run by `make check`.
+The image rows at 0.1 and 5 GHz were added after that run. Their figures are the `flatness` records of that run, read by `bench/measure flatness --image` as the configuration now does.
 
-On commit 35bd561 both configurations ended with SIGNOFF PASS. `signoff/tx_core.toml` holds the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Four planted faults were caught there: `en_via_left_out` (a via left out of the layout) fails LVS, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, and `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench. A fifth, `rx_gate_slip` (one receive switch gate on the wrong Q line), gave -15 dBc of receive image at slow in a scratch run and fails the nominal receive image row. The sideband and LO feedthrough rows are held at typical over 30 fixed-seed mismatch samples, the power-down row at fast and the power row at typical, as the specification sets them. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
+`signoff/tx_core.toml` holds the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Five planted faults were caught: `en_via_left_out` (a via left out of the layout) fails LVS, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench, and `rx_gate_slip` (one receive switch gate on the wrong Q line) fails the receive image row without mismatch. The sideband, LO feedthrough and receive image rows are held at typical over 30 fixed-seed mismatch samples, the power-down rows at fast and the power rows at typical. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
 
-The chain's gain and compression were also run once at the crossings of the specification's ranges (`make crossings`, see the Crossings document in doc). The gain holds at least 8 dB at every crossing, the lowest being 8.85 dB at ss MOS, 1.08 V and 85 C with best-case passives.
+The chain's gain and compression, transmit and receive, were also run once at the crossings of the specification's ranges (`make crossings` on commit d9b699e, see the Crossings document in doc). The transmit gain holds at least 8 dB at every crossing, the lowest being 8.49 dB at ss MOS, 1.08 V and 85 C with best-case passives, and the receive gain and compression hold their rows at every crossing.
 
-Rows marked open stand in `signoff/pending` with their reason. The datasheet has the same figures with the model's curves, the wake-up envelope and the power by block.
+Open items stand in `signoff/pending` with their reason: the LO feedthrough stretch row, the receive common mode's late precharge at slow (Design review, finding 23) and two cases of the sequencer's testbench around its synthesized netlist (finding 24), which is run outside CI. The datasheet has the same figures with the model's curves, the receive gain against LO frequency, the wake-up envelope and the power by block.
+
+### Run time
+
+The run took 29.5 minutes of wall time and 161 minutes of CPU time (`/usr/bin/time` around `.ci/run`, on the 8 cores of this machine). Every ngspice run uses one thread, and signoff runs several at once. The minutes below are each bench's runs summed over its corners, read from the start and end times of their run folders under `build/signoff/upconverter`. They are wall minutes of single-thread runs on a loaded machine, so they are close to, and a little above, CPU minutes.
+
+| bench | runs | minutes | longest run |
+|---|---|---|---|
+| transmit | 3 | 25.0 | 8.8 (slow) |
+| receive_settle | 3 | 20.7 | 7.3 (slow) |
+| sideband (30 mismatch samples) | 30 | 18.8 | 0.8 |
+| model | 3 | 17.5 | 5.9 (slow) |
+| compression | 3 | 15.3 | 5.6 (slow) |
+| flatness | 3 | 13.8 | 4.7 (slow) |
+| powerdown | 1 | 11.8 | 11.8 (fast) |
+| gain_2g (the corners and the corners at 85 C) | 6 | 4.0 | 0.8 |
+| logic | 1 | 3.8 | 3.8 |
+| loopback | 3 | 1.7 | 0.6 |
+| flow | 1 | 1.3 | 1.3 |
+| power | 1 | 1.0 | 1.0 |
+| startup, wakeup, stability, receive_noise | 12 | 1.0 | 0.3 |
+| planted faults, reruns | 4 | 13.1 | 7.6 (pa_coupling_cap_slip) |
+
+`make typical`, the transmit bench at tt, took 403 s of CPU time on commit d9b699e (Design notes, Transmit bench too slow for the README's main job).
 
 ## Interface
 
