@@ -160,6 +160,16 @@ def model_folder(model, corner):
 
 # Gain against LO frequency
 
+def lo_axis(axis):
+    """Logarithmic LO frequency axis from 0.1 to 6 GHz."""
+    axis.set_xscale("log")
+    axis.set_xlim(0.09, 6.6)
+    axis.set_xticks([0.1, 0.2, 0.5, 1, 2, 5, 6])
+    axis.set_xticklabels(["0.1", "0.2", "0.5", "1", "2", "5", "6"])
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.set_xlabel("LO frequency (GHz)")
+
+
 def plot_gain(model, figures):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
@@ -182,12 +192,7 @@ def plot_gain(model, figures):
 
     axis.axhline(GAIN_LIMIT_DB, color="black", linestyle="--", linewidth=1,
                  label=f"limit, {GAIN_LIMIT_DB} dB")
-    axis.set_xscale("log")
-    axis.set_xlim(0.09, 6.6)
-    axis.set_xticks([0.1, 0.2, 0.5, 1, 2, 5, 6])
-    axis.set_xticklabels(["0.1", "0.2", "0.5", "1", "2", "5", "6"])
-    axis.xaxis.set_minor_formatter(NullFormatter())
-    axis.set_xlabel("LO frequency (GHz)")
+    lo_axis(axis)
     axis.set_ylabel("conversion gain (dB)")
     axis.set_title("Conversion gain, wanted sideband", fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
@@ -378,13 +383,8 @@ def plot_receive(sweeps, figures):
 
     axis.axhline(RECEIVE_GAIN_LIMIT_DB, color="black", linestyle="--", linewidth=1,
                  label=f"limit at 2 GHz, {RECEIVE_GAIN_LIMIT_DB} dB")
-    axis.set_xscale("log")
-    axis.set_xlim(0.09, 6.6)
-    axis.set_xticks([0.1, 0.2, 0.5, 1, 2, 5, 6])
-    axis.set_xticklabels(["0.1", "0.2", "0.5", "1", "2", "5", "6"])
-    axis.xaxis.set_minor_formatter(NullFormatter())
+    lo_axis(axis)
     axis.set_ylim(-8, 0)
-    axis.set_xlabel("LO frequency (GHz)")
     axis.set_ylabel("receive gain (dB)")
     axis.set_title("Receive gain, input at f_LO + f_BB (transistors)", fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
