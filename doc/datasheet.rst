@@ -254,7 +254,7 @@ With I = A cos(2 pi f_BB t) and Q = A sin(2 pi f_BB t), the upper sideband is wa
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``.ci/run`` on commit 0b54ab9, in a fresh clone
+The figures below come from one run of ``.ci/run`` on commit 84748b4, in a fresh clone
 with an empty HOME, which runs ``make check`` (``signoff run`` on ``signoff/tx_core.toml``, then on
 ``signoff/upconverter.toml``). The corners are typical (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, -40 C, worst-case resistors and capacitors) and fast (ff, 1.32 V, 85 C,
@@ -572,9 +572,8 @@ l. ``loopback`` runs the transmit output through a T-pad of the PDK's rsil resis
 m. ``receive_settle`` runs the sequencer in ``d_cosim`` with rx_only high, 1 GHz LO and
    an input at 1.02 GHz, enable at 20 ns. It also prints the switched side's common
    mode at lo_en and 150 ns after enable.
-n. Rows added after the run above. The figures are its ``flatness`` records, read by
-   ``bench/measure flatness --image`` as the configuration now does. They stand for the
-   Q pins at the flatness points, which the I-pair gain cannot see.
+n. Read from the ``flatness`` records. They stand for the Q pins at the flatness points,
+   which the I-pair gain cannot see.
 
 Crossings
 ~~~~~~~~~

@@ -18,7 +18,7 @@ The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They d
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 0b54ab9, in a fresh clone with an empty HOME, which runs `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). Both configurations ended with SIGNOFF PASS. The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, receive mixer, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit, wake-up and receive settling runs, and as its synthesized kit cells in the power-down run. The model rows come from the model, built at each corner from block runs with the core extracted. Every transmit row is held with the receive mixer on the LO lines and its input terminated.
+The figures below come from one run of `.ci/run` on commit 84748b4, in a fresh clone with an empty HOME, which runs `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). Both configurations ended with SIGNOFF PASS. The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, receive mixer, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit, wake-up and receive settling runs, and as its synthesized kit cells in the power-down run. The model rows come from the model, built at each corner from block runs with the core extracted. Every transmit row is held with the receive mixer on the LO lines and its input terminated.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -63,8 +63,6 @@ The receive rows are the project's own; the specification locks none. Receive ga
 | receive baseband within 1 dB after enable, rx_only high (ns) | at most 150 | 42.2 | 42.8 | 41.8 | met |
 | power-down current with rx_only high (uA) | at most 5 | | | 2.76 | met |
 
-The image rows at 0.1 and 5 GHz were added after that run. Their figures are the `flatness` records of that run, read by `bench/measure flatness --image` as the configuration now does.
-
 `signoff/tx_core.toml` holds the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Five planted faults were caught: `en_via_left_out` (a via left out of the layout) fails LVS, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench, and `rx_gate_slip` (one receive switch gate on the wrong Q line) fails the receive image row without mismatch. The sideband, LO feedthrough and receive image rows are held at typical over 30 fixed-seed mismatch samples, the power-down rows at fast and the power rows at typical. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
 
 The chain's gain and compression, transmit and receive, were also run once at the crossings of the specification's ranges (`make crossings` on commit d9b699e, see the Crossings document in doc). The transmit gain holds at least 8 dB at every crossing, the lowest being 8.49 dB at ss MOS, 1.08 V and 85 C with best-case passives, and the receive gain and compression hold their rows at every crossing.
@@ -73,24 +71,24 @@ Open items stand in `signoff/pending` with their reason: the LO feedthrough stre
 
 ### Run time
 
-The run took 29.5 minutes of wall time and 161 minutes of CPU time (`/usr/bin/time` around `.ci/run`, on the 8 cores of this machine). Every ngspice run uses one thread, and signoff runs several at once. The minutes below are each bench's runs summed over its corners, read from the start and end times of their run folders under `build/signoff/upconverter`. They are wall minutes of single-thread runs on a loaded machine, so they are close to, and a little above, CPU minutes.
+The run took 29.6 minutes of wall time and 166 minutes of CPU time (`/usr/bin/time` around `.ci/run`, on the 8 cores of this machine). Every ngspice run uses one thread, and signoff runs several at once. The minutes below are each bench's runs summed over its corners, read from the start and end times of their run folders under `build/signoff/upconverter`. They are wall minutes of single-thread runs on a loaded machine, so they are close to, and a little above, CPU minutes.
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| transmit | 3 | 25.0 | 8.8 (slow) |
-| receive_settle | 3 | 20.7 | 7.3 (slow) |
-| sideband (30 mismatch samples) | 30 | 18.8 | 0.8 |
+| transmit | 3 | 25.5 | 8.8 (slow) |
+| receive_settle | 3 | 22.6 | 7.8 (slow) |
+| sideband (30 mismatch samples) | 30 | 19.3 | 0.9 |
 | model | 3 | 17.5 | 5.9 (slow) |
-| compression | 3 | 15.3 | 5.6 (slow) |
-| flatness | 3 | 13.8 | 4.7 (slow) |
+| compression | 3 | 12.8 | 4.7 (slow) |
 | powerdown | 1 | 11.8 | 11.8 (fast) |
-| gain_2g (the corners and the corners at 85 C) | 6 | 4.0 | 0.8 |
-| logic | 1 | 3.8 | 3.8 |
-| loopback | 3 | 1.7 | 0.6 |
-| flow | 1 | 1.3 | 1.3 |
+| flatness | 3 | 11.5 | 4.0 (slow) |
+| gain_2g (the corners and the corners at 85 C) | 6 | 3.9 | 0.7 |
+| logic | 1 | 3.6 | 3.6 |
+| loopback | 3 | 2.0 | 0.7 |
+| flow | 1 | 1.4 | 1.4 |
 | power | 1 | 1.0 | 1.0 |
-| startup, wakeup, stability, receive_noise | 12 | 1.0 | 0.3 |
-| planted faults, reruns | 4 | 13.1 | 7.6 (pa_coupling_cap_slip) |
+| startup, wakeup, stability, receive_noise | 12 | 1.1 | 0.3 |
+| planted faults, reruns | 4 | 12.8 | 7.1 (pa_coupling_cap_slip) |
 
 `make typical`, the transmit bench at tt, took 403 s of CPU time on commit d9b699e (Design notes, Transmit bench too slow for the README's main job).
 
