@@ -5,7 +5,6 @@ receive_gain_vs_lo.png from the model's sweeps (make model-sweeps), the receive 
 
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -354,14 +353,21 @@ def receive_sweep(folder, corner):
              if line.startswith(f"receive_sweep {corner}:")]
     if len(lines) != 1:
         raise PlotError(f"{path}: expected one line of receive_sweep figures at {corner}")
-    printed = dict(re.findall(r"(\w+)=(-?[0-9.]+(?:e-?[0-9]+)?)", lines[0]))
+    printed = {}
+    for item in lines[0].split(":", 1)[1].split(","):
+        name, _, value = item.strip().partition("=")
+        try:
+            printed[name] = float(value)
+        except ValueError:
+            raise PlotError(f"{path}: {item.strip()!r} is not a figure") from None
+        if not np.isfinite(printed[name]):
+            raise PlotError(f"{path}: {item.strip()!r} is not a figure")
     missing = [name for name, _ in RECEIVE_POINTS
                if name != "2g" and f"rx_delta_{name}_db" not in printed]
     if "rx_gain_db" not in printed or missing:
         raise PlotError(f"{path}: no figure for " + ", ".join(missing or ["rx_gain_db"]))
-    reference = float(printed["rx_gain_db"])
-    return [(frequency, reference if name == "2g" else
-             reference + float(printed[f"rx_delta_{name}_db"]))
+    reference = printed["rx_gain_db"]
+    return [(frequency, reference if name == "2g" else reference + printed[f"rx_delta_{name}_db"])
             for name, frequency in RECEIVE_POINTS]
 
 

@@ -34,21 +34,10 @@ def untimed(match):
 open(sys.argv[2], "w").write(re.sub(r"module\b.*?endmodule", untimed, source, flags=re.S))
 PYTHON
 
-if ! iverilog -g2012 -o "$out/sequencer_gl.vvp" -DMODEL_PARAMETERS="\"$parameters\"" \
-        "$netlist" "$out/cells.v" "$cells/sg13g2_udp.v" "$root/model/upconverter_model.sv" \
-        "$root/bench/logic/sequencer_tb.sv" > "$out/compile.log" 2>&1; then
-    cat "$out/compile.log" >&2
-    echo "gate_level.sh: the netlist does not compile" >&2
-    exit 1
-fi
-
-status=0
-(cd "$out" && vvp -n sequencer_gl.vvp > sequencer_gl.log 2>&1) || status=$?
-if [[ $status -ne 0 ]] || [[ $(grep -cE "^failures = [0-9]+\$" "$out/sequencer_gl.log") -ne 1 ]]; then
-    tail -n 20 "$out/sequencer_gl.log" >&2
-    echo "gate_level.sh: the testbench did not reach its end (status $status)" >&2
-    exit 1
-fi
+source "$root/bench/logic/icarus.sh"
+compile sequencer_gl -DMODEL_PARAMETERS="\"$parameters\"" "$netlist" "$out/cells.v" \
+    "$cells/sg13g2_udp.v" "$root/model/upconverter_model.sv" "$root/bench/logic/sequencer_tb.sv"
+failures=$(run sequencer_gl failures)
 grep "^FAIL" "$out/sequencer_gl.log" || true
 echo "logs in $out" >&2
-grep -E "^failures = [0-9]+\$" "$out/sequencer_gl.log" | sed 's/^/gate_level_/'
+echo "gate_level_$failures"

@@ -88,23 +88,31 @@ def run_flatness(options):
     names = [point[0] for point in options.point + options.image]
     if len(set(names)) < len(names) or "gain_ref_db" in names:
         raise MeasurementError("point names must be unique and not gain_ref_db")
-    path, f_lo, f_bb = options.ref
-    reference = (read_record(path, options.signal), f_lo, f_bb)
-    points = [(name, read_record(path, options.signal), f_lo, f_bb)
-              for name, path, f_lo, f_bb in options.point]
     if options.image and not options.receive:
         raise MeasurementError("--image needs --receive")
-    if options.receive:
-        figures = flatness(reference, points, options.amp, options.periods, receive_gain,
-                           "rx_gain_ref_db")
 
-        # the Q pins at each point, which the I-pair gain cannot see
-        for name, path, f_lo, f_bb in options.image:
-            image = dict(receive(read_record(path, "rx_i"), f_lo, f_bb, options.amp,
-                                 options.periods))["rx_image_dbc"]
-            figures.append((name, image))
-        return figures
-    return flatness(reference, points, options.amp, options.periods)
+    # a record named by a point and an image is read once
+    records = {}
+
+    def record(path):
+        if path not in records:
+            records[path] = read_record(path, options.signal)
+        return records[path]
+
+    path, f_lo, f_bb = options.ref
+    reference = (record(path), f_lo, f_bb)
+    points = [(name, record(path), f_lo, f_bb) for name, path, f_lo, f_bb in options.point]
+    if not options.receive:
+        return flatness(reference, points, options.amp, options.periods)
+
+    figures = flatness(reference, points, options.amp, options.periods, receive_gain,
+                       "rx_gain_ref_db")
+
+    # the Q pins at each point, which the I-pair gain cannot see
+    for name, path, f_lo, f_bb in options.image:
+        image = dict(receive(record(path), f_lo, f_bb, options.amp, options.periods))
+        figures.append((name, image["rx_image_dbc"]))
+    return figures
 
 
 def run_compression(options):
