@@ -9,7 +9,8 @@ passive receive mixer on the same LO buffers, which turns it down to f_BB in I a
 so the complex baseband carries the material's amplitude and phase. It runs from one
 supply of 1.08 to 1.32 V over -40 to 85 C and covers LO frequencies from 0.1 to 5 GHz,
 with at least 8 dB of conversion gain at 2 GHz. A small sequencer brings it up in order
-after enable, and the output settles within 96 ns of enable at every corner. With
+after enable, and the output settles within 96 ns of enable at every corner (Electrical
+characteristics, schematic transistors with the core extracted). With
 rx_only high the pre-PA and the PA stay off and only the receive path comes up.
 
 The analog blocks are hand-written SPICE with the PDK's sg13_lv MOS, rppd resistors
@@ -68,6 +69,10 @@ Block diagram
    * - Sequencer
      - Raises bias_en at once, then lo_en with tx_en, pa_en and ready from a gated
        50 MHz clock. With rx_only high it leaves tx_en and pa_en low.
+
+The currents in the table are design values. The crossings run (``make crossings`` on
+commit d9b699e, ``held_chain`` bench, schematic transistors) gives 2.27 to 3.48 mA an
+inverter and 20.1 to 24.8 mA for both sides of the PA driver.
 
 Inductors
 ~~~~~~~~~
@@ -189,6 +194,9 @@ In the sensing mode the transmit output and the receive baseband are both live, 
 the chip's own path through the material closes the loop between them. A change of
 rx_only while enabled takes ready low, takes pa_en and then tx_en down (or tx_en and
 then pa_en up) one clock apart, and raises ready again four clocks later.
+The ready times in the table come from the ``wakeup`` bench of the run in Electrical
+characteristics (sensing) and from the sequencer's testbench in Icarus (receive only),
+as Wake-up explains.
 
 Operating conditions
 --------------------
@@ -242,7 +250,8 @@ Operating conditions
      -
      - MHz
 
-The iref pin sits at about 0.81 V at the slow corner. A reference source on a 1.08 V
+The iref pin sits at about 0.81 V at the slow corner (a scratch run of the first design
+review, schematic transistors). A reference source on a 1.08 V
 supply therefore has under 0.3 V of compliance, and the benches feed iref from a supply
 of its own (1.5 V). The benches drive the LO with 30 ps edges and feed the baseband at
 10 mV differential amplitude a channel for small-signal figures.
@@ -977,7 +986,8 @@ Core layout
    The drawn core, ``tx_core``, from ``layout/tx_core.py`` (``make layout-picture``).
 
 The core holds the two mixer quads and the four pre-PA inverters with their coupling
-capacitors and feedback resistors, and measures 238.8 by 171.9 um (41,054 um2). The mixer switches
+capacitors and feedback resistors. ``layout/tx_core.py`` reports its extent as 239.8 by
+171.9 um, and signoff's area figure for the drawn cell is 41,054 um2. The mixer switches
 sit in one row at the top, with the I and Q quads side by side. The pre-PA inverters sit
 at the bottom, next to the summing outputs sum_p and sum_n, and the cap_cmim coupling
 capacitors (3.75 pF and 2.4 pF an inverter) fill the middle. The I and Q paths are drawn

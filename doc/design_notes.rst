@@ -299,3 +299,27 @@ default, so two close time points of a small step print alike. Every deck that w
 a record now sets ``numdgt=16``. The reader keeps one of two rows that repeat exactly
 but still fails on a repeated time with other values. ``tests/test_records.py`` holds both cases and checks
 that every deck that calls ``wrdata`` sets the digits.
+
+tx_core configuration without the receive mixer
+-----------------------------------------------
+
+The first CI run with the receive mixer stopped in ``signoff/tx_core.toml``, whose
+``gain_2g`` bench failed at every corner with an unknown subcircuit ``rx_mixer``. The
+chain fixture now instantiates the receive mixer, but that configuration lists its
+undrawn blocks by hand and did not include ``netlist/rx_mixer.spice``. It does now, and
+the clean-clone run of commit 84748b4 passes both configurations.
+
+Receive common mode late at lo_en at slow
+-----------------------------------------
+
+The review of the built receive mode found that the common-mode source overshoots when
+bias_en rises. The copy's load is tied to vdd before its current unit conducts, so the
+follower's gate sits at vdd and drives the common mode to about 0.43 V at slow. Its
+sink is one unit, which works in triode at slow, where the common mode settles at
+46 mV, so it pulls the switched side back slowly. ``receive_settle`` at slow in the
+clean-clone run of commit 84748b4 gives 129 mV at lo_en against 48 mV 150 ns after
+enable, and the baseband still settles within 1 dB in 42.8 ns. This is not fixed. The
+fix would hold the copy's output low until its unit conducts and give the sink
+headroom at slow, which moves the common mode that the receive gain, noise and
+compression rows were taken at. It stays open in the pending list (Design review,
+finding 23).

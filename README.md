@@ -14,7 +14,7 @@ This IP is the transmit and receive path of a duty-cycled, stepped-frequency die
  clk, rst_n, enable, rx_only ──► wake_sequencer ──► bias_en, lo_en, tx_en, pa_en, ready
 ```
 
-The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They drive a voltage-mode double-balanced passive mixer of NMOS switches, one quad for I and one for Q. Each of the four mixer outputs reaches the pre-PA through a 2 nH series inductor. The pre-PA is four resistive-feedback inverters with split gates. The NMOS gate is AC-coupled and self-biased through a 2 kohm feedback resistor, and the PMOS gate is AC-coupled from the same input and biased from a diode that the bias tree feeds, so each inverter carries about 3 mA however much of the 1.08 V supply the thresholds take. The Q inverters drive the opposite output, so the upper sideband adds and the lower one cancels. The mixer and the pre-PA are drawn as one cell, tx_core, by a klayout.db script, and every chain bench simulates its extraction. A pseudo-differential cascode PA driver, behind its own series inductors, drives the load. A bias tree mirrors the 50 uA reference to every stage and powers each stage down with stacked off devices. The wake-up sequencer is SystemVerilog. It gates its own clock at the pin, so nothing toggles while the IP is off, and it goes through the stock OpenROAD flow. A real-number SystemVerilog model of the chain, whose parameters come from block runs of the same corner, stands in for the transistors in chip-level simulation. The datasheet is in doc.
+The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They drive a voltage-mode double-balanced passive mixer of NMOS switches, one quad for I and one for Q. Each of the four mixer outputs reaches the pre-PA through a 2 nH series inductor. The pre-PA is four resistive-feedback inverters with split gates. The NMOS gate is AC-coupled and self-biased through a 2 kohm feedback resistor, and the PMOS gate is AC-coupled from the same input and biased from a diode that the bias tree feeds, so each inverter carries about 3 mA however much of the 1.08 V supply the thresholds take (2.27 to 3.48 mA over the crossings in `make crossings` on commit d9b699e, schematic transistors). The Q inverters drive the opposite output, so the upper sideband adds and the lower one cancels. The mixer and the pre-PA are drawn as one cell, tx_core, by a klayout.db script, and every chain bench simulates its extraction. A pseudo-differential cascode PA driver, behind its own series inductors, drives the load. A bias tree mirrors the 50 uA reference to every stage and powers each stage down with stacked off devices. The wake-up sequencer is SystemVerilog. It gates its own clock at the pin, so nothing toggles while the IP is off, and it goes through the stock OpenROAD flow. A real-number SystemVerilog model of the chain, whose parameters come from block runs of the same corner, stands in for the transistors in chip-level simulation. The datasheet is in doc.
 
 ## Results
 
@@ -99,7 +99,7 @@ The run took 29.6 minutes of wall time and 166 minutes of CPU time (`/usr/bin/ti
 | vdd, vss | supply | 1.08 to 1.32 V |
 | bb_ip, bb_in, bb_qp, bb_qn | in | baseband from 50 ohm a side, 0.2 V common mode, DC-coupled |
 | lo_ip, lo_in, lo_qp, lo_qn | in | LO at CML levels (vdd and vdd - 0.4 V) through 50 ohm a side, lo_q lags lo_i by 90 degrees |
-| iref | in | 50 uA sunk by the IP from a bench source on its own supply; the pin sits near 0.8 V |
+| iref | in | 50 uA sunk by the IP from a bench source on its own supply; the pin sits near 0.8 V (0.81 V at slow in a scratch run of the first design review, schematic) |
 | clk | in | 50 MHz, running also while the IP is off |
 | rst_n, enable | in | asynchronous, active low reset and active high enable |
 | out_p, out_n | out | 100 ohm differential load, 50 fF a pin |
@@ -133,6 +133,8 @@ The benches that rebuild part of the chain (loop gain, block benches) read the s
 | pa_en | 59 ns (sensing mode only) |
 | ready | 119 ns, or 99 ns with rx_only high |
 
+The sensing-mode times are those of the `wakeup` bench in the run above (the sequencer's RTL in d_cosim driving its kit buffers as schematic transistors). The receive-only times are the edges that the sequencer's testbench checks in Icarus (RTL with the model), because no transistor bench prints them.
+
 On disable, ready and pa_en fall first, then tx_en with lo_en, and then bias_en, one clock apart. The synchronizer carries enable and the transmit request (enable with rx_only low), so a disable empties every flop whatever rx_only does. A change of rx_only while enabled takes ready low, takes pa_en and then tx_en down (or tx_en and then pa_en up) a clock apart, and raises ready again four clocks later. The clock gate is an OR-type gate (gated clock = clk OR NOT (enable OR busy)), so the gated clock is held high while the sequencer is idle. Opening the gate while clk is high therefore makes no edge, and the gate closes just after a rising edge, where it cannot shorten a pulse.
 
 ## Use
@@ -147,6 +149,7 @@ The project needs the `signoff` command (the sign-off tool of this machine), ngs
 | `make crossings` | block benches and the chain's gain and compression, transmit and receive, at the crossings, once, outside CI (`JOBS=5` gave 21 minutes) |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its slack at slow and fast |
 | `make sequencer-cells` | the synthesized sequencer as a SPICE subcircuit of kit cells, for the power-down bench |
+| `make sequencer-gate-level` | the sequencer's testbench around its synthesized netlist in Icarus, zero delay, outside CI (2 failures, listed in `signoff/pending`) |
 | `make model-parameters` | the model bench at typical, written to `model/upconverter_model_tt.txt` for the sequencer's testbench |
 | `make -j3 model-sweeps` | the model bench at each corner into `build/model`, then the model's gain from 0.1 to 6 GHz and its AM-AM and AM-PM |
 | `make -j3 receive-sweep` | the receive gain from 0.1 to 6 GHz LO at each corner in the receive-only mode, into `build/receive_sweep` (about 10 minutes a corner) |
