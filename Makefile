@@ -14,14 +14,15 @@ build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# the drawn core, always redrawn from its script and the schematic's sizes
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tx_core.py
+# the drawn blocks, always redrawn from their scripts and the schematic's sizes
+DRAWN := tx_core
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
-	$(KLAYOUT)
+	for cell in $(DRAWN); do $(KLAYOUT) -r layout/$$cell.py || exit 1; done
 
 layout-picture:
-	$(KLAYOUT) -rd png=doc/tx_core_layout.png
+	for cell in $(DRAWN); do $(KLAYOUT) -r layout/$$cell.py -rd png=doc/$${cell}_layout.png || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

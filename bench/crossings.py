@@ -70,7 +70,7 @@ def design_state():
                             text=True).stdout.strip()
     files = sorted(Path("netlist").glob("*.spice")) + sorted(Path("bench").glob("*.sp*"))
     files += sorted(Path("bench/blocks").glob("*.sp")) + [Path(CONFIG)]
-    files += sorted(Path("signoff").glob("*.toml")) + [Path("layout/tx_core.py")]
+    files += sorted(Path("signoff").glob("*.toml")) + sorted(Path("layout").glob("*.py"))
     digest = hashlib.sha256()
     for path in files:
         digest.update(path.as_posix().encode())

@@ -1,27 +1,19 @@
 # Draws tx_core with IHP's PCells into build/layout/tx_core.gds (klayout -zz -r layout/tx_core.py, from the
 # project root); with -rd png=doc/tx_core_layout.png it also generates that picture of the layout.
 
-import re
+import sys
 from pathlib import Path
 
 import pya
 
-ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "netlist" / "tx_core.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import (ROOT, Drawing, Schematic, active_width, capacitor, find, new_layout, picture,  # noqa: E402
+                     resistor, row, snap, tap, value, write)
+
 GDS = ROOT / "build" / "layout" / "tx_core.gds"
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-LABEL = 25
-
-# cut between METALS[n] and METALS[n + 1]: size, space, enclosure below, enclosure above
-CUTS = [("Via1", 0.19, 0.29, 0.05, 0.05), ("Via2", 0.19, 0.29, 0.05, 0.05), ("Via3", 0.19, 0.29, 0.05, 0.05),
-        ("Via4", 0.19, 0.29, 0.05, 0.05), ("TopVia1", 0.42, 0.42, 0.1, 0.42)]
+SCHEMATIC = Schematic(ROOT / "netlist" / "tx_core.spice")
+SIZES = SCHEMATIC.sizes
+flatten = SCHEMATIC.flatten
 
 # routing widths in um, from 2 mA/um on Metal2 to Metal5 and 0.4 mA a via
 RAIL = 7.0          # vdd and vss, 12 mA for the four inverters
@@ -32,232 +24,6 @@ OUTPUT_TRACK = 0.6  # mixer output buses
 LO_TRACK = 0.3      # LO buses and the vss tracks around them, narrow for the LO load
 PITCH = 2.0
 GAP = 0.6           # between wide wires of different nets
-
-
-# schematic sizes
-
-def value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    number = re.match(r"[-+0-9.eE]+", text).group(0)
-    return float(number) * scale.get(text[len(number):len(number) + 1].lower(), 1)
-
-
-PORTS = {}
-
-
-def read_schematic(path):
-    """{subcircuit: {instance: (model, {parameter: text}, nodes)}}. Every size and every mixer
-    connection is taken from the schematic, so that the two can't drift apart."""
-    lines, cells, inside = [], {}, None
-    for line in path.read_text().splitlines():
-        line = line.split(";")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = cells.setdefault(words[1], {})
-            PORTS[words[1]] = [word for word in words[2:] if "=" not in word]
-        elif words[0].lower() == ".ends":
-            inside = None
-        elif inside is not None and words[0][0] in "Xx":
-            nodes = [word for word in words[1:] if "=" not in word]
-            inside[words[0]] = (nodes[-1], dict(word.split("=", 1) for word in words if "=" in word), nodes[:-1])
-    return cells
-
-
-SIZES = read_schematic(SCHEMATIC)
-
-
-def flatten(cell, nets=None, prefix=""):
-    """The devices under cell as {path: (model, parameters, nodes on the top cell's nets)}."""
-    ports = PORTS[cell]
-    nets = nets or dict(zip(ports, ports))
-    devices = {}
-    for name, (model, parameters, nodes) in SIZES[cell].items():
-        mapped = [nets[node] if node in nets else f"{prefix}{node}" for node in nodes]
-        if model in SIZES:
-            devices |= flatten(model, dict(zip(PORTS[model], mapped)), f"{prefix}{name}.")
-        else:
-            devices[prefix + name] = (model, parameters, mapped)
-    return devices
-
-
-def find(devices, model, **nodes):
-    """The one device of that model whose named terminals (d, g, s, or plus and minus) are on those nets."""
-    order = {"d": 0, "g": 1, "s": 2, "plus": 0, "minus": 1}
-    found = [device for device in devices.values() if device[0] == model
-             and all(device[2][order[terminal]] == net for terminal, net in nodes.items())]
-    if len(found) != 1:
-        raise LookupError(f"{len(found)} devices {model} {nodes} in the schematic")
-    return found[0]
-
-
-# drawing
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-        self.pcells = {}
-        if pya.Library.library_by_name("SG13_dev") is None:
-            raise RuntimeError("the kit's PCell library SG13_dev is not loaded: set KLAYOUT_PATH to the kit's klayout folder")
-
-    def box(self, layer, x1, y1, x2, y2):
-        x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def label(self, metal, text, x, y):
-        number = LAYERS[metal][0]
-        self.cell.shapes(self.layout.layer(number, LABEL)).insert(pya.DText(text, x, y))
-
-    def cuts(self, name, x1, y1, x2, y2, edge, space, margin_x, margin_y):
-        """An array of cuts centred in a rectangle, margin_x and margin_y in from its sides."""
-        columns = int((x2 - x1 - 2 * margin_x + space) / (edge + space) + 1e-6)
-        rows = int((y2 - y1 - 2 * margin_y + space) / (edge + space) + 1e-6)
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for {name} in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
-        pitch = edge + space
-        left = (x1 + x2 - columns * pitch + space) / 2
-        bottom = (y1 + y2 - rows * pitch + space) / 2
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * pitch, bottom + row * pitch
-                self.box(name, snap(x), snap(y), snap(x) + edge, snap(y) + edge)
-
-    def via(self, lower, upper, x1, y1, x2, y2):
-        """Metal on every level from lower to upper over the rectangle, and the cuts between them."""
-        first, last = METALS.index(lower), METALS.index(upper)
-        for level in range(first, last + 1):
-            self.box(METALS[level], x1, y1, x2, y2)
-        for level in range(first, last):
-            name, edge, space, below, above = CUTS[level]
-            margin = max(below, above)
-            self.cuts(name, x1, y1, x2, y2, edge, space, margin, margin)
-
-    def pcell(self, name, **parameters):
-        key = (name, tuple(sorted(parameters.items())))
-        if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", parameters)
-        return self.pcells[key]
-
-    def place(self, cell, x, y, into=None):
-        (into or self.cell).insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-    def shapes_of(self, cell, layer):
-        region = pya.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
-        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.merged().each()]
-
-
-def snap(x, grid=0.005):
-    return round(x / grid) * grid
-
-
-class Transistor:
-    """A PCell MOS with its fingers strapped. Even strips join on Metal3 bands to the left
-    spine and odd strips to the right spine, and the gates on a poly bar over the top edge
-    that ends on a Metal2 bar. The caller draws the spines."""
-
-    def __init__(self, draw, model, parameters, x, y, left, right):
-        kind = "pmos" if "pmos" in model else "nmos"
-        cell = draw.pcell(kind, w=parameters["w"], l=parameters["l"], ng=parameters.get("ng", "1"))
-        draw.place(cell, x, y)
-        active = draw.shapes_of(cell, "Activ")[0].moved(x, y)
-        self.active = active
-        strips = sorted((b.moved(x, y) for b in draw.shapes_of(cell, "Metal1")), key=lambda b: b.left)
-        poly = sorted((b.moved(x, y) for b in draw.shapes_of(cell, "GatPoly")), key=lambda b: b.left)
-        width = active.height()
-        top, bottom = active.top, active.bottom
-
-        # Metal3 bands, even strips to the left spine, odd ones to the right. Each strip rises to
-        # Metal2 and Metal3 only inside its own bands, because full-length Metal2 over the strips
-        # nearly doubled the output's wiring capacitance. The strip's Metal1 then carries at most
-        # a quarter of its current, 0.3 mA in the inverter NMOS.
-        bands = max(2, 2 * round(width / 5.0))
-        gap = 0.3 if width / bands > 1.0 else 0.21
-        height = width / bands
-        for band in range(bands):
-            low = snap(bottom + band * height + (gap / 2 if band else 0))
-            high = snap(bottom + (band + 1) * height - (gap / 2 if band < bands - 1 else 0))
-            side = band % 2
-            if side == 0:
-                draw.box("Metal3", left[0], low, active.right, high)
-            else:
-                draw.box("Metal3", active.left, low, right[1], high)
-            for index, strip in enumerate(strips):
-                if index % 2 == side:
-                    centre = strip.center().x
-                    draw.box("Metal1", centre - 0.13, low, centre + 0.13, high)
-                    short = max(0.0, 0.144 / 0.28 - (high - low) + 0.01)
-                    draw.box("Metal2", centre - 0.14, low - (short if band == 0 else 0),
-                             centre + 0.14, high + (short if band == bands - 1 else 0))
-                    draw.cuts("Via1", centre - 0.13, low, centre + 0.13, high, 0.19, 0.29, 0.035, 0.05)
-                    draw.cuts("Via2", centre - 0.14, low, centre + 0.14, high, 0.19, 0.29, 0.045, 0.05)
-
-        # gate bar
-        poly_left = min(poly[0].left, poly[0].center().x - 0.2)
-        poly_right = max(poly[-1].right, poly[-1].center().x + 0.2)
-        draw.box("GatPoly", poly_left, top + 0.18, poly_right, top + 0.52)
-        draw.cuts("Cont", poly_left, top + 0.27, poly_right, top + 0.43, 0.16, 0.2, 0.07, 0.0)
-        bar_left = min(poly_left, active.center().x - 0.3)
-        bar_right = max(poly_right, active.center().x + 0.3)
-        draw.box("Metal1", bar_left, top + 0.22, bar_right, top + 0.81)
-        draw.box("Metal2", bar_left, top + 0.52, bar_right, top + 0.81)
-        draw.cuts("Via1", bar_left, top + 0.52, bar_right, top + 0.81, 0.19, 0.29, 0.05, 0.05)
-        self.gate = pya.DBox(bar_left, top + 0.52, bar_right, top + 0.81)
-
-
-def active_width(draw, model, parameters):
-    kind = "pmos" if "pmos" in model else "nmos"
-    cell = draw.pcell(kind, w=parameters["w"], l=parameters["l"], ng=parameters.get("ng", "1"))
-    return draw.shapes_of(cell, "Activ")[0].width()
-
-
-def row(draw, x, y, entries, clearance=0.4):
-    """Spines (a width) and transistors ((model, parameters)) from left to right, each spine shared by its
-    neighbours. Returns the spines' x extents and the transistors."""
-    spines, devices, position = [], [], x
-    for entry in entries:
-        if isinstance(entry, tuple):
-            width = active_width(draw, *entry[:2])
-            left_of_next = position + clearance + width + clearance
-            devices.append((entry, position + clearance, width))
-            position = left_of_next
-        else:
-            spines.append((position, position + entry))
-            position += entry
-    placed = []
-    for index, (entry, left, width) in enumerate(devices):
-        placed.append(Transistor(draw, *entry[:2], left, y, spines[index], spines[index + 1]))
-    return spines, placed
-
-
-def tap(draw, kind, x1, y1, x2, y2):
-    """A substrate (p) or well (n) tie strip with its Metal1."""
-    draw.box("Activ", x1, y1, x2, y2)
-    draw.cuts("Cont", x1, y1, x2, y2, 0.16, 0.2, 0.07, 0.07)
-    draw.box("Metal1", x1, y1, x2, y2)
-    if kind == "p":
-        draw.box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    else:
-        draw.box("NWell", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
-
-
-def resistor(draw, parameters, x, y):
-    """An rppd with its body from y up; returns its bottom and top Metal1 pads."""
-    cell = draw.pcell("rppd", w=parameters["w"], l=parameters["l"], b=parameters.get("b", "0"))
-    draw.place(cell, x, y)
-    pads = sorted((b.moved(x, y) for b in draw.shapes_of(cell, "Metal1")), key=lambda b: b.bottom)
-    return pads[0], pads[-1]
-
-
-def capacitor(draw, parameters, x, y):
-    """A cap_cmim with its MIM from (x, y); the top plate is TopMetal1, the bottom one Metal5."""
-    cell = draw.pcell("cmim", w=parameters["w"], l=parameters["l"])
-    draw.place(cell, x, y)
-    return pya.DBox(x, y, x + value(parameters["w"]) * 1e6, y + value(parameters["l"]) * 1e6)
 
 
 # one pre-PA channel
@@ -616,26 +382,13 @@ def core(layout):
     return top, (right, band_top)
 
 
-def picture(path):
-    view = pya.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.load_layout(str(GDS), True)
-    view.load_layer_props(str(Path(pya.Technology.technology_by_name("sg13g2").base_path()) / "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 800, 580)
-
-
 def main():
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     top, (width, height) = core(layout)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(GDS))
+    write(layout, GDS)
     print(f"tx_core: {width:.1f} um by {height:.1f} um, written to {GDS.relative_to(ROOT)}")
     if globals().get("png"):
-        picture(ROOT / png)
+        picture(GDS, ROOT / png)
 
 
 if __name__ == "__main__":
