@@ -1,7 +1,7 @@
 * IQ upconverter, analog top
 
 * peaking inductors in nH, also read by the stability bench
-.param l_lo_peak=1.5 l_mix=2 l_pa_in=3 l_pa_peak=0.5
+.param l_lo_peak=1.5 l_mix=2 l_pa_in=2.5 l_pa_peak=1.2
 
 .subckt iq_upconverter vdd vss bb_ip bb_in bb_qp bb_qn lo_ip lo_in lo_qp lo_qn iref bias_en lo_en tx_en pa_en out_p out_n
 + rf_p rf_n rx_ip rx_in rx_qp rx_qn
@@ -29,7 +29,7 @@ XLmix_in mix_in pre_in vss inductor l_nh={l_mix}
 XLmix_qp mix_qp pre_qp vss inductor l_nh={l_mix}
 XLmix_qn mix_qn pre_qn vss inductor l_nh={l_mix}
 
-* PA input series peaking, resonant with the PA gates near 5 GHz
+* PA input series peaking, resonant with the 200 um PA gates near 5 GHz
 XLpa_p sum_p pa_ip vss inductor l_nh={l_pa_in}
 XLpa_n sum_n pa_in vss inductor l_nh={l_pa_in}
 
@@ -39,7 +39,7 @@ Xrx vdd vss bias_en ib_rx rf_p rf_n loi_p loi_n loq_p loq_n rx_ip rx_in rx_qp rx
 * PA driver
 Xpa vdd vss pa_en ib_pa pa_ip pa_in out_p out_n pk_pa_p pk_pa_n pa_driver
 
-* PA shunt peaking
+* PA shunt peaking, which holds the 6 GHz gain at slow against the wider PA gates
 XLpa_pk_p pk_pa_p vdd vss inductor l_nh={l_pa_peak}
 XLpa_pk_n pk_pa_n vdd vss inductor l_nh={l_pa_peak}
 .ends iq_upconverter
