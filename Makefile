@@ -45,8 +45,8 @@ signoff: rtl layout sequencer-cells
 
 check: test signoff
 
-# the whole chain with its sequencer, one corner
-typical: rtl
+# the whole chain with its sequencer, one corner, on the drawn blocks' extraction
+typical: rtl layout
 	signoff sim signoff/upconverter.toml transmit --corner $(CORNER)
 
 clean:
