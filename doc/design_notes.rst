@@ -323,3 +323,60 @@ fix would hold the copy's output low until its unit conducts and give the sink
 headroom at slow, which moves the common mode that the receive gain, noise and
 compression rows were taken at. It stays open in the pending list (Design review,
 finding 23).
+
+Transmit gain thin at 85 C and low supply
+-----------------------------------------
+
+The worst crossing of the receive-mode design was ss, 1.08 V, 85 C with best-case
+passives, at 8.49 dB against the 8 dB limit, and the blocks still to be drawn will add
+wiring on the LO lines and the PA gates. Holding one block's devices at -40 C while the
+rest ran at 85 C put most of the hot loss in the PA driver (+1.58 dB when cold), and 20 %
+more PA current gave only +0.10 dB. A probe of the same run showed why: the 150 um PA
+device needed 0.76 V on its gate for its 10 mA at 85 C, so it ran at a high overdrive and
+a low gm for its current.
+
+The levers below are scratch runs of the ``gain_2g`` deck through a scratch configuration
+that adds the crossing as a corner (``signoff sim``, core extracted, the other blocks
+schematic, no wires between blocks), on the circuit of commit dcf8ccc with one change at
+a time. The 6 GHz column is ``flatness`` at the slow corner, where the stretch row is
+tightest (-4.91 dB as landed).
+
+=====================================================  ===========  ===========
+Change                                                 Hot (dB)     6 GHz (dB)
+=====================================================  ===========  ===========
+none                                                   8.49         -4.91
+PA input series 4 nH, or 5 nH (3 nH as landed)         8.81, 9.10
+mixer series 2.5 nH (2 nH)                             8.48
+PA shunt peaking 0.8 nH, or 1 nH (0.5 nH)              8.77, 8.98
+PA bottom 120 um at the same current (150 um)          7.60
+PA loads 45 ohm at 80 % of the current (36 ohm)        8.47
+PA bottom 200 um at the same current                   9.32
+PA bottom 200 um, cascode 400 um (300 um)              9.52
+PA bottom 250 um, cascode 500 um                       10.01
+PA 200/400 um, series 4 nH, shunt 0.8 nH               10.16        -9.34
+PA 200/400 um, series 3 nH, shunt 0.8 nH               9.81         -6.31
+PA 200/400 um, series 2.5 nH, shunt 0.8 nH             9.62         -5.61
+PA 200/400 um, series 3 nH, shunt 1 nH                 10.02        -6.03
+PA 200/400 um, series 2.5 nH, shunt 1 nH               9.83         -5.32
+PA 200/300 um, series 2.5 nH, shunt 1 nH               9.62         -5.23
+PA 180/400 um, series 3 nH, shunt 1 nH                 9.76         -5.27
+PA 200/400 um, series 2.5 nH, shunt 1.2 nH (chosen)    10.04        -5.10
+=====================================================  ===========  ===========
+
+A wider PA device at the same current runs at a lower overdrive and gives more gm,
+and its larger gate is what the series inductor then has to resonate. More series
+inductance buys gain at 2 GHz by moving that resonance down, but the 6 GHz point then
+falls past it and the stretch row fails (-9.34 dB). The chosen set keeps the resonance
+near 5 GHz with 2.5 nH against the larger gate and recovers the top of the band with
+1.2 nH of shunt peaking at the PA output, whose series resistance also adds about 5 ohm
+to each load at 2 GHz. The loads at a constant I·R and narrower devices lost gain, and
+the LO levers (about +0.3 dB for 3.3 mW, Design review, finding 30) were left for later, because
+the PA gave more for no power.
+
+With the chosen set, the same scratch configuration gave 10.04 dB at the crossing with
+best-case passives and 10.22 dB with worst-case ones, 13.97, 12.66 and 13.14 dB at tt,
+slow and fast, flatness of 1.54 and -0.75 dB at tt and 3.29 and -3.13 dB at slow, the
+6 GHz point at -1.10, -5.10 and -0.73 dB, an output 1 dB point of -1.04 dBm at slow and
+0.75 dBm at fast with 128 mV of PA headroom at slow, 116.8 degrees of pre-PA phase margin
+at slow and 57.41 mW of active power at tt. The PA current is unchanged, because its
+bias diode grew with the device.
