@@ -263,3 +263,74 @@ def picture(gds, png, width=800, height=580):
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), width, height)
+
+
+# symmetric layout
+
+def insert(draw, cell, x, y, mirror_x=False, mirror_y=False):
+    """Places cell with its origin at (x, y), mirrored left to right (x to -x) and or top to bottom (y to -y)."""
+    orientation = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M90,
+                   (False, True): pya.DTrans.M0, (True, True): pya.DTrans.R180}[(mirror_x, mirror_y)]
+    draw.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(orientation, x, y)))
+
+
+def part(parameters, share, whole=1):
+    """A device's parameters for share of its whole: share fingers of ng for a MOS, or share/whole of
+    a resistor's width, so that the parts are parallel copies that LVS merges back."""
+    if "ng" in parameters:
+        whole = int(parameters["ng"])
+        return parameters | {"w": f"{snap(value(parameters['w']) * 1e6 * share / whole, 0.01):g}u", "ng": str(share)}
+    return parameters | {"w": f"{snap(value(parameters['w']) * 1e6 * share / whole, 0.01):g}u"}
+
+
+def twisted_pair(draw, left, right, bottom, top, crossings, width, space=0.4, via_height=1.0):
+    """Two vertical Metal5 lines over the x extents left and right, from bottom to top, that swap sides at
+    each y in crossings. The line that comes down on the left crosses on a Metal5 bar, and the other
+    drops to Metal3 under it, so over two crossings each line spends one on each level."""
+    half = width / 2
+    ends = {"left": [top], "right": [top]}
+    for y in sorted(crossings, reverse=True):
+        over, under = snap(y + half + space), snap(y - half - space)
+        draw.box("Metal5", left[0], y - half, right[1], y + half)
+        draw.via("Metal3", "Metal5", right[0], over, right[1], over + via_height)
+        draw.box("Metal3", right[0], y - half, right[1], over + via_height)
+        draw.box("Metal3", left[0], y - half, right[1], y + half)
+        draw.box("Metal3", left[0], under - via_height, left[1], y + half)
+        draw.via("Metal3", "Metal5", left[0], under - via_height, left[1], under)
+        ends["left"] += [y - half, under]
+        ends["right"] += [over, y + half]
+    for side, (x1, x2) in (("left", left), ("right", right)):
+        points = ends[side] + [bottom]
+        for upper, lower in zip(points[0::2], points[1::2]):
+            draw.box("Metal5", x1, lower, x2, upper)
+
+
+class ShortTransistor:
+    """A one-finger PCell MOS too short for the Transistor's bands (under 1 um): the left strip joins the
+    left spine and the right strip the right spine on Metal1, with vias up to Metal3 on the spines, and
+    the gate ends on a Metal2 bar over the top edge as in Transistor."""
+
+    def __init__(self, draw, model, parameters, x, y, left, right):
+        kind = "pmos" if "pmos" in model else "nmos"
+        cell = draw.pcell(kind, w=parameters["w"], l=parameters["l"], ng=parameters.get("ng", "1"))
+        draw.place(cell, x, y)
+        self.active = active = draw.shapes_of(cell, "Activ")[0].moved(x, y)
+        strips = sorted((b.moved(x, y) for b in draw.shapes_of(cell, "Metal1")), key=lambda b: b.left)
+        poly = draw.shapes_of(cell, "GatPoly")[0].moved(x, y)
+        if len(strips) != 2:
+            raise ValueError(f"{model} {parameters}: ShortTransistor draws one finger")
+        bottom, top = active.bottom, active.top
+        draw.box("Metal1", left[0], bottom, strips[0].right, top)
+        draw.box("Metal1", strips[1].left, bottom, right[1], top)
+        draw.via("Metal1", "Metal3", left[0], bottom, left[1], top)
+        draw.via("Metal1", "Metal3", right[0], bottom, right[1], top)
+
+        # gate bar
+        poly_left, poly_right = poly.center().x - 0.2, poly.center().x + 0.2
+        draw.box("GatPoly", poly_left, top + 0.18, poly_right, top + 0.52)
+        draw.cuts("Cont", poly_left, top + 0.27, poly_right, top + 0.43, 0.16, 0.2, 0.07, 0.0)
+        bar_left, bar_right = active.center().x - 0.3, active.center().x + 0.3
+        draw.box("Metal1", bar_left, top + 0.22, bar_right, top + 0.81)
+        draw.box("Metal2", bar_left, top + 0.52, bar_right, top + 0.81)
+        draw.cuts("Via1", bar_left, top + 0.52, bar_right, top + 0.81, 0.19, 0.29, 0.05, 0.05)
+        self.gate = pya.DBox(bar_left, top + 0.52, bar_right, top + 0.81)
