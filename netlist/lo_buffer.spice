@@ -31,14 +31,4 @@ XMsw tgate enb ib vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; opens the ib path
 XMpd tgate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds tail gate
 XMpu ib en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks ib at vdd
 XMpt tail en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; parks tail at vdd
-
-* estimated wire loads, to be removed once the block is drawn
-Cwop outp vss 30f
-Cwon outn vss 30f
-Cwpp pkp vss 20f
-Cwpn pkn vss 20f
-Cwip inp vss 15f
-Cwin inn vss 15f
-Cwib ib vss 10f
-Cwen en vss 10f
 .ends lo_buffer
