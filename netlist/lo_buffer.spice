@@ -18,11 +18,11 @@ XM2 outn inp tail vss sg13_lv_nmos w=60u l=0.13u ng=12 ; low on-side Vds
 XR1 pkp outp vss rppd w=10u l=5.5u b=0 ; wide for 6 mA
 XR2 pkn outn vss rppd w=10u l=5.5u b=0 ; wide for 6 mA
 
-* tail, 68 units of the diode
+* tail, 68 times the diode's width in 17 fingers
 * The ratio is 68 rather than 60 because the tail has only about 0.27 V
 * across it at typical, which costs about 12 % against the diode.
-XMt tail tgate tsw vss sg13_lv_nmos w=272u l=0.3u ng=68 ; longer L, less mismatch
-XMts tsw enbuf vss vss sg13_lv_nmos w=272u l=0.13u ng=68 ; copy of diode switch
+XMt tail tgate tsw vss sg13_lv_nmos w=272u l=0.3u ng=17 ; longer L, less mismatch
+XMts tsw enbuf vss vss sg13_lv_nmos w=272u l=0.13u ng=17 ; copy of diode switch
 XMd tgate tgate dsw vss sg13_lv_nmos w=4u l=0.3u ng=1 ; one unit, 100 uA
 XMds dsw enbuf vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; same drop as tail
 
@@ -31,14 +31,4 @@ XMsw tgate enb ib vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; opens the ib path
 XMpd tgate enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; grounds tail gate
 XMpu ib en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; parks ib at vdd
 XMpt tail en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; parks tail at vdd
-
-* estimated wire loads, to be removed once the block is drawn
-Cwop outp vss 30f
-Cwon outn vss 30f
-Cwpp pkp vss 20f
-Cwpn pkn vss 20f
-Cwip inp vss 15f
-Cwin inn vss 15f
-Cwib ib vss 10f
-Cwen en vss 10f
 .ends lo_buffer
