@@ -18,11 +18,12 @@ XM2 outn inp tail vss sg13_lv_nmos w=60u l=0.13u ng=12 ; low on-side Vds
 XR1 pkp outp vss rppd w=10u l=5.5u b=0 ; wide for 6 mA
 XR2 pkn outn vss rppd w=10u l=5.5u b=0 ; wide for 6 mA
 
-* tail, 68 times the diode's width in 17 fingers
-* The ratio is 68 rather than 60 because the tail has only about 0.27 V
-* across it at typical, which costs about 12 % against the diode.
-XMt tail tgate tsw vss sg13_lv_nmos w=272u l=0.3u ng=17 ; longer L, less mismatch
-XMts tsw enbuf vss vss sg13_lv_nmos w=272u l=0.13u ng=17 ; copy of diode switch
+* tail, 17 fingers of 13 um on the 4 um diode, about 6.8 mA
+* The tail carries about 68 times the diode's current, not 60, because it has only
+* about 0.27 V across it at typical. Wide fingers carry more current per um than
+* the narrow diode, so 221 um sets the LO levels that 68 fingers of 4 um gave.
+XMt tail tgate tsw vss sg13_lv_nmos w=221u l=0.3u ng=17 ; longer L, less mismatch
+XMts tsw enbuf vss vss sg13_lv_nmos w=221u l=0.13u ng=17 ; copy of diode switch
 XMd tgate tgate dsw vss sg13_lv_nmos w=4u l=0.3u ng=1 ; one unit, 100 uA
 XMds dsw enbuf vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; same drop as tail
 
