@@ -380,3 +380,17 @@ slow and fast, flatness of 1.54 and -0.75 dB at tt and 3.29 and -3.13 dB at slow
 0.75 dBm at fast with 128 mV of PA headroom at slow, 116.8 degrees of pre-PA phase margin
 at slow and 57.41 mW of active power at tt. The PA current is unchanged, because its
 bias diode grew with the device.
+
+LO tail current up by a fifth with wide fingers
+-----------------------------------------------
+
+The LO tail was written as 68 fingers of 4 um on a diode of one 4 um finger, which the
+extraction turns into 68 devices for the tail and 68 for its switch in each buffer.
+Written as 17 fingers of 16 um for the drawing, the same 272 um carried about 22 % more
+current, and a scratch ``gain_2g`` run at tt with the schematic buffer gave 11.93 dB
+against 12.92 dB, with the LO high level down from 1.098 to 0.985 V. Narrow fingers carry
+less current per um than wide ones, so the ratio to the 4 um diode moved with the
+finger width. The tail is now 17 fingers of 13 um (221 um). The ``lo_buffer`` block
+bench (scratch configuration, schematic) gives high and low levels of 1.093 and 0.373 V
+at tt, 1.044 and 0.254 V at slow and 1.170 and 0.537 V at fast, against 1.098 and
+0.378 V, 1.051 and 0.267 V and 1.157 and 0.528 V with the 68 narrow fingers.
