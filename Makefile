@@ -106,3 +106,11 @@ receive-sweep-%: layout
 .PHONY: sequencer-gate-level
 sequencer-gate-level: sequencer-cells
 	bash bench/logic/gate_level.sh
+
+# wires between blocks: capacitance per um from Magic on sample lines, and the floorplan's lengths
+.PHONY: wire-sample floorplan
+wire-sample:
+	$(PYTHON) layout/wire_sample.py
+
+floorplan:
+	$(PYTHON) layout/floorplan.py
