@@ -112,5 +112,5 @@ sequencer-gate-level: sequencer-cells
 wire-sample:
 	$(PYTHON) layout/wire_sample.py
 
-floorplan:
+floorplan: layout
 	$(PYTHON) layout/floorplan.py
