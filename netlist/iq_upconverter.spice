@@ -42,4 +42,40 @@ Xpa vdd vss pa_en ib_pa pa_ip pa_in out_p out_n pk_pa_p pk_pa_n pa_driver
 * PA shunt peaking, which holds the 6 GHz gain at slow against the wider PA gates
 XLpa_pk_p pk_pa_p vdd vss inductor l_nh={l_pa_peak}
 XLpa_pk_n pk_pa_n vdd vss inductor l_nh={l_pa_peak}
+
+* wires between blocks, lengths from the floorplan (make floorplan)
+Cw_loi_p_tx loi_p vss 2.96f
+Cw_loi_p_rx loi_p vss 0.35f
+Cw_loi_n_tx loi_n vss 2.96f
+Cw_loi_n_rx loi_n vss 0.35f
+Cw_loq_p_tx loq_p vss 2.96f
+Cw_loq_p_rx loq_p vss 0.35f
+Cw_loq_n_tx loq_n vss 2.96f
+Cw_loq_n_rx loq_n vss 0.35f
+Cw_pk_loi_p pk_loi_p vss 10.47f
+Cw_pk_loi_n pk_loi_n vss 10.47f
+Cw_pk_loq_p pk_loq_p vss 10.47f
+Cw_pk_loq_n pk_loq_n vss 10.47f
+Cw_mix_ip mix_ip vss 33.68f
+Cw_pre_ip pre_ip vss 27.15f
+Cw_mix_in mix_in vss 33.68f
+Cw_pre_in pre_in vss 27.15f
+Cw_mix_qp mix_qp vss 33.68f
+Cw_pre_qp pre_qp vss 27.15f
+Cw_mix_qn mix_qn vss 33.68f
+Cw_pre_qn pre_qn vss 27.15f
+Cw_sum_p sum_p vss 5.63f
+Cw_pa_ip pa_ip vss 7.59f
+Cw_sum_n sum_n vss 5.63f
+Cw_pa_in pa_in vss 7.59f
+Cw_pk_pa_p pk_pa_p vss 11.42f
+Cw_pk_pa_n pk_pa_n vss 11.42f
+Cw_ib_loi ib_loi vss 22.97f
+Cw_ib_loq ib_loq vss 24.55f
+Cw_ib_pre ib_pre vss 1.15f
+Cw_ib_pa ib_pa vss 14.59f
+Cw_ib_rx ib_rx vss 27.00f
+Cw_tx_en tx_en vss 1.15f
+Cw_bias_en bias_en vss 27.59f
+Cw_lo_en lo_en vss 1.35f
 .ends iq_upconverter
