@@ -145,6 +145,8 @@ The project needs the `signoff` command (the sign-off tool of this machine), ngs
 |---|---|
 | `make typical` | builds the sequencer and runs the whole chain with it at typical (`CORNER=slow` or `fast` for another corner), printing gain_db, settle_ns and ready_ns |
 | `make layout` | draws the core into `build/layout/tx_core.gds` (`make layout-picture` remakes `doc/tx_core_layout.png`) |
+| `make wire-sample` | extracts 100 um sample lines of the LO, PA gate and bias wires with Magic (capacitance only) and prints their fF/um |
+| `make floorplan` | the floorplan from the drawn blocks' GDS in `build/layout`: prints every wire between blocks, writes their loads into `netlist/iq_upconverter.spice` and `tests/cases/floorplan_wires.txt`, and draws `doc/floorplan.png` |
 | `make check` | the measurement tests, then draws the core, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
 | `make crossings` | block benches and the chain's gain and compression, transmit and receive, at the crossings, once, outside CI (`JOBS=5` gave 21 minutes) |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its slack at slow and fast |
