@@ -263,3 +263,105 @@ def picture(gds, png, width=800, height=580):
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), width, height)
+
+
+# power wiring
+
+def pieces(draw, metal, x1, y1, x2, y2):
+    """The merged shapes of one metal of the cell, clipped to a rectangle."""
+    dbu = draw.layout.dbu
+    window = pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(dbu))
+    region = pya.Region(draw.cell.begin_shapes_rec(draw.layout.layer(*LAYERS[metal]))).merged() & window
+    return [polygon.bbox().to_dtype(dbu) for polygon in region.each()]
+
+
+def stack(draw, lower, upper, x1, y1, x2, y2):
+    """Repeats every shape of the lower metal inside the rectangle on each metal up to upper, joined by cuts."""
+    found = pieces(draw, lower, x1, y1, x2, y2)
+    for box in found:
+        draw.via(lower, upper, box.left, box.bottom, box.right, box.top)
+    return found
+
+
+def cut_count(name, width, height):
+    """How many cuts Drawing.via puts in a rectangle for the named cut."""
+    _, edge, space, below, above = next(cut for cut in CUTS if cut[0] == name)
+    margin = max(below, above)
+    columns = int((width - 2 * margin + space) / (edge + space) + 1e-6)
+    rows = int((height - 2 * margin + space) / (edge + space) + 1e-6)
+    return max(columns, 0) * max(rows, 0)
+
+
+def via_depth(lower, upper, width, count):
+    """The least depth of a via of that width that holds count cuts on every level from lower to upper."""
+    depth = 0.0
+    for level in range(METALS.index(lower), METALS.index(upper)):
+        name, edge, space, below, above = CUTS[level]
+        rows = 1
+        while cut_count(name, width, 2 * max(below, above) + rows * (edge + space) - space) < count:
+            rows += 1
+            if rows > 1000:
+                raise ValueError(f"{width:.2f} um holds too few {name} cuts for {count}")
+        depth = max(depth, 2 * max(below, above) + rows * (edge + space) - space)
+    return snap(depth + 0.0049)
+
+
+def turned_resistor(draw, parameters, x, y):
+    """An rppd turned a quarter, its body from (x, y) to the right by l and up by w; returns its left and
+    right Metal1 pads."""
+    cell = draw.pcell("rppd", w=parameters["w"], l=parameters["l"], b=parameters.get("b", "0"))
+    width = value(parameters["w"]) * 1e6
+    transform = pya.DTrans(pya.DTrans.R270, x, y + width)
+    draw.cell.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    pads = sorted((transform * b for b in draw.shapes_of(cell, "Metal1")), key=lambda b: b.left)
+    return pads[0], pads[-1]
+
+
+class Narrow:
+    """A one-finger MOS too narrow for Transistor's bands: each strip reaches its own spine on Metal2 and
+    rises to it on Via2, with the same gate bar over the top edge. Each device cuts only the half of a spine
+    next to it, because neighbours of other widths share the spine and their cut arrays would overlap."""
+
+    def __init__(self, draw, model, parameters, x, y, left, right):
+        if parameters.get("ng", "1") != "1":
+            raise ValueError(f"Narrow draws one finger, not ng={parameters['ng']}")
+        kind = "pmos" if "pmos" in model else "nmos"
+        cell = draw.pcell(kind, w=parameters["w"], l=parameters["l"], ng="1")
+        draw.place(cell, x, y)
+        active = draw.shapes_of(cell, "Activ")[0].moved(x, y)
+        self.active = active
+        strips = sorted((b.moved(x, y) for b in draw.shapes_of(cell, "Metal1")), key=lambda b: b.left)
+        poly = draw.shapes_of(cell, "GatPoly")[0].moved(x, y)
+        top, bottom = active.top, active.bottom
+
+        for strip, (low, high) in ((strips[0], (sum(left) / 2, left[1])), (strips[-1], (right[0], sum(right) / 2))):
+            centre = strip.center().x
+            draw.box("Metal1", centre - 0.13, bottom, centre + 0.13, top)
+            draw.cuts("Via1", centre - 0.13, bottom, centre + 0.13, top, 0.19, 0.29, 0.035, 0.05)
+            draw.box("Metal2", min(low, centre - 0.14), bottom, max(high, centre + 0.14), top)
+            draw.cuts("Via2", snap(low), bottom, snap(high), top, 0.19, 0.29, 0.05, 0.05)
+
+        # gate bar
+        poly_left, poly_right = min(poly.left, poly.center().x - 0.2), max(poly.right, poly.center().x + 0.2)
+        draw.box("GatPoly", poly_left, top + 0.18, poly_right, top + 0.52)
+        draw.cuts("Cont", poly_left, top + 0.27, poly_right, top + 0.43, 0.16, 0.2, 0.07, 0.0)
+        bar_left = min(poly_left, active.center().x - 0.3)
+        bar_right = max(poly_right, active.center().x + 0.3)
+        draw.box("Metal1", bar_left, top + 0.22, bar_right, top + 0.81)
+        draw.box("Metal2", bar_left, top + 0.52, bar_right, top + 0.81)
+        draw.cuts("Via1", bar_left, top + 0.52, bar_right, top + 0.81, 0.19, 0.29, 0.05, 0.05)
+        self.gate = pya.DBox(bar_left, top + 0.52, bar_right, top + 0.81)
+
+
+def narrow_row(draw, x, y, entries, clearance=0.4):
+    """As row(), for one-finger devices drawn as Narrow."""
+    spines, devices, position = [], [], x
+    for entry in entries:
+        if isinstance(entry, tuple):
+            devices.append((entry, position + clearance))
+            position += clearance + active_width(draw, *entry[:2]) + clearance
+        else:
+            spines.append((position, position + entry))
+            position += entry
+    return spines, [Narrow(draw, *entry[:2], left, y, spines[k], spines[k + 1])
+                    for k, (entry, left) in enumerate(devices)]
