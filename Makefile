@@ -15,7 +15,7 @@ build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # the drawn blocks, always redrawn from their scripts and the schematic's sizes
-DRAWN := tx_core
+DRAWN := tx_core pa_driver
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:

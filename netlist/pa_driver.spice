@@ -29,10 +29,4 @@ XLn out_n pk_n vss rppd w=10u l=1.4u b=0
 
 * cascode gate decoupling
 XCc en vss cap_cmim w=20u l=20u
-
-* estimated wire loads, removed once drawn
-Cw_gate_p gate_p vss 20f
-Cw_gate_n gate_n vss 20f
-Cw_out_p out_p vss 30f
-Cw_out_n out_n vss 30f
 .ends pa_driver
