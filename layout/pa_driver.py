@@ -8,8 +8,9 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import (ROOT, Drawing, Schematic, active_width, capacitor, find, new_layout, picture,  # noqa: E402
-                     narrow_row, pieces, resistor, row, snap, stack, tap, turned_resistor, value, via_depth, write)
+from drawing import (CUTS, METALS, ROOT, Drawing, Schematic, active_width, capacitor, find,  # noqa: E402
+                     narrow_row, new_layout, picture, pieces, resistor, row, snap, stack, tap, turned_resistor,
+                     value, via_depth, write)
 
 GDS = ROOT / "build" / "layout" / "pa_driver.gds"
 DEVICES = Schematic(ROOT / "netlist" / "pa_driver.spice").flatten("pa_driver")
@@ -23,6 +24,9 @@ PEAK = 20.0         # output current at the crest of the swing
 SIGNAL = 1.0
 GAP = 0.6
 TOP_GAP = 1.64      # TopMetal1 space
+# TopVia1 arrays are drawn 0.44 apart, not at the 0.42 minimum, because Drawing.cuts snaps every cut to the
+# 5 nm grid on its own and two neighbours can come out 0.415 apart.
+TOP_CUT = (0.42, 0.44, 0.42, 0.42)
 RAILS = [("vdd", 2.0), ("en", SIGNAL), ("ib", SIGNAL), ("vss", 2 * SIDE / DENSITY)]   # bottom to top
 
 # band metals: the bottom device's bands on Metal3 and Metal4, the cascode's up to Metal5 for the peaks
@@ -86,23 +90,26 @@ def half(layout, sizes, plan):
     entries = [source_width, ("sg13_lv_nmos", bottom_size), source_width, ("sg13_lv_nmos", cascode_size), out_width]
     spines, (bottom, cascode) = row(draw, plan["row_x"], y, entries)
     vss_spine, mid_spine, out_spine = spines
-    top = bottom.active.top
+    gate_top, cascode_top = bottom.active.top, cascode.active.top
+    top = max(gate_top, cascode_top)
 
-    # bands doubled for the bias current, the cascode's tripled for the peaks
-    stack(draw, "Metal3", "Metal4", vss_spine[0], y, out_spine[1], top)
-    stack(draw, "Metal4", "Metal5", mid_spine[0], y, out_spine[1], top)
-    check_bands(draw, bottom, BOTTOM_LAYERS, SIDE)
-    check_bands(draw, cascode, CASCODE_LAYERS, PEAK)
+    # Bands are stacked between the spines only, and the spines' cuts are set back from their edges by
+    # the cut space. The two devices' bands overlap inside the shared spine when their fingers differ,
+    # and cut arrays laid over the merged outline there would overlap.
+    for device, (left, right), layers, current in ((bottom, (vss_spine, mid_spine), BOTTOM_LAYERS, SIDE),
+                                                   (cascode, (mid_spine, out_spine), CASCODE_LAYERS, PEAK)):
+        stack(draw, "Metal3", METALS[1 + layers], left[1], device.active.bottom, right[0], device.active.top)
+        check_bands(draw, device, layers, current)
 
-    # spines; below the row their metals are joined by cuts, inside it by the bands' own
+    # spines
     vss_rail = lines["vss"]
-    for level in ("Metal3", "Metal4"):
-        draw.box(level, vss_spine[0], vss_rail[0], vss_spine[1], top)
-    draw.via("Metal3", "Metal4", vss_spine[0], vss_rail[0], vss_spine[1], y - 0.3)
-    for level in ("Metal3", "Metal4", "Metal5"):
-        draw.box(level, mid_spine[0], y, mid_spine[1], top)
-        draw.box(level, out_spine[0], plan["load_y"], out_spine[1], top)
-    draw.via("Metal3", "Metal5", out_spine[0], plan["load_y"], out_spine[1], y - 0.3)
+    for spine, low, high, upper in ((vss_spine, vss_rail[0], gate_top, "Metal4"), (mid_spine, y, top, "Metal5"),
+                                    (out_spine, plan["load_y"], cascode_top, "Metal5")):
+        for level in METALS[2:METALS.index(upper) + 1]:
+            draw.box(level, spine[0], low, spine[1], high)
+        for level in range(2, METALS.index(upper)):
+            name, edge, space, _, _ = CUTS[level]
+            draw.cuts(name, spine[0], low, spine[1], high, edge, space, 0.05 + space, 0.05)
 
     # substrate tie under the row
     tap(draw, "p", vss_spine[0], y - 1.4, cascode.active.right, y - 0.8)
@@ -111,24 +118,24 @@ def half(layout, sizes, plan):
     # gate: bias resistor beside it, coupling capacitor over it
     bias_width = micron(sizes["bias"], "w")
     bias_x = snap(vss_spine[0] - 1.0 - bias_width)
-    low, high = resistor(draw, sizes["bias"], bias_x, snap(top + 0.38 - micron(sizes["bias"], "l")))
-    draw.box("Metal1", high.left, top + 0.22, bottom.gate.left + 0.5, top + 0.81)
+    low, high = resistor(draw, sizes["bias"], bias_x, snap(gate_top + 0.38 - micron(sizes["bias"], "l")))
+    draw.box("Metal1", high.left, gate_top + 0.22, bottom.gate.left + 0.5, gate_top + 0.81)
     draw.via("Metal1", "Metal3", low.left - 0.07, low.bottom - 0.3, low.right + 0.07, low.top)
     ib_rail = lines["ib"]
     draw.box("Metal3", low.left - 0.07, ib_rail[0], low.right + 0.07, low.top)
     draw.via("Metal3", "Metal4", low.left - 0.07, ib_rail[0], low.right + 0.07, ib_rail[1])
 
     centre = bottom.active.center().x
-    draw.via("Metal2", "Metal5", centre - 0.5, top + 0.52, centre + 0.5, top + 1.52)
+    if abs(centre - plan["gate_x"]) > 0.01:
+        raise RuntimeError("the bottom device is not where the plan put it")
+    draw.via("Metal2", "Metal5", centre - 0.5, gate_top + 0.52, centre + 0.5, gate_top + 1.52)
     plate = capacitor(draw, sizes["coupling"], plan["coupling_x"], plan["coupling_y"])
-    if not plate.left + 1.0 < centre < plate.right - 1.0:
-        raise RuntimeError("the bottom device's gate is not under its coupling capacitor")
-    draw.box("Metal5", centre - 0.5, top + 0.52, centre + 0.5, plate.bottom + 1.0)
-    pin_x = plate.center().x
-    draw.box("TopMetal1", pin_x - 2.0, plate.top - 2.0, pin_x + 2.0, plan["height"])
+    draw.box("Metal5", centre - 0.5, gate_top + 0.52, centre + 0.5, plate.bottom + 1.0)
+    pin_x, tab = plate.center().x, min(2.0, snap(plate.width() / 2 - 0.6))
+    draw.box("TopMetal1", pin_x - tab, plate.top - 2.0, pin_x + tab, plan["height"])
 
     # cascode gate bar on to the axis, where it meets the other half's
-    draw.box("Metal2", cascode.gate.right - 0.5, top + 0.52, axis, top + 0.81)
+    draw.box("Metal2", cascode.gate.right - 0.5, cascode_top + 0.52, axis, cascode_top + 0.81)
 
     # load resistor under the output spine, output and peaking pins below it on TopMetal1
     load_y = plan["load_y"]
@@ -137,23 +144,31 @@ def half(layout, sizes, plan):
     cuts = math.ceil(PEAK / PER_CUT)
     depth = via_depth("Metal1", "Metal3", out_pad.height(), cuts)
     draw.via("Metal1", "Metal3", out_pad.left, out_pad.bottom, out_pad.left + depth, out_pad.top)
-    top_depth = via_depth("Metal5", "TopMetal1", out_pad.height(), cuts)
+    edge, space, margin, _ = TOP_CUT
+    per_column = int((out_pad.height() - 2 * margin + space) / (edge + space) + 1e-6)
+    top_depth = snap(2 * margin + math.ceil(cuts / per_column) * (edge + space) - space + 0.0049)
     wire = PEAK / DENSITY
     out_pin = (out_spine[0], snap(out_spine[0] + wire))
     draw.box("Metal5", out_pin[0], out_pad.bottom, out_pin[0] + top_depth, out_pad.top)
-    draw.cuts("TopVia1", out_pin[0], out_pad.bottom, out_pin[0] + top_depth, out_pad.top, 0.42, 0.42, 0.42, 0.42)
+    draw.cuts("TopVia1", out_pin[0], out_pad.bottom, out_pin[0] + top_depth, out_pad.top, *TOP_CUT)
     draw.box("TopMetal1", out_pin[0], 0, out_pin[1], out_pad.top)
 
     pk_right = min(pk_pad.right, snap(out_pin[0] - TOP_GAP))
     reach = max(via_depth("Metal1", "Metal5", pk_pad.height(), cuts), pk_pad.right - pk_right + top_depth)
     draw.via("Metal1", "Metal5", snap(pk_pad.right - reach), pk_pad.bottom, pk_pad.right, pk_pad.top)
-    draw.cuts("TopVia1", snap(pk_pad.right - reach), pk_pad.bottom, pk_right, pk_pad.top, 0.42, 0.42, 0.42, 0.42)
+    draw.cuts("TopVia1", snap(pk_pad.right - reach), pk_pad.bottom, pk_right, pk_pad.top, *TOP_CUT)
     pk_pin = (snap(pk_right - wire), pk_right)
     draw.box("TopMetal1", pk_pin[0], 0, pk_pin[1], pk_pad.top)
 
+    for name, box in (("Via1", (out_pad.left, out_pad.bottom, out_pad.left + depth, out_pad.top)),
+                      ("Via2", (out_pad.left, out_pad.bottom, out_pad.left + depth, out_pad.top)),
+                      ("TopVia1", (out_pin[0], out_pad.bottom, out_pin[0] + top_depth, out_pad.top)),
+                      ("TopVia1", (pk_pad.right - reach, pk_pad.bottom, pk_right, pk_pad.top))):
+        if len(pieces(draw, name, *box)) < cuts:
+            raise RuntimeError(f"fewer than {cuts} {name} cuts on an output")
     if out_pin[1] + TOP_GAP > plan["column"][0]:
         raise RuntimeError("the output pin runs into the axis column")
-    return cell, {"in": pin_x, "out": sum(out_pin) / 2, "pk": sum(pk_pin) / 2, "gate_bar": top + 0.52}
+    return cell, {"in": pin_x, "out": sum(out_pin) / 2, "pk": sum(pk_pin) / 2, "gate_bar": cascode_top + 0.52}
 
 
 # bias diode, its switch and the enable inverter, on the axis between the coupling capacitors
@@ -193,7 +208,7 @@ def bias_devices(draw, x, y, en_line):
 
     # diode gate on its drain
     draw.box("Metal2", ib_spine[0], diode.gate.bottom, diode.gate.right, diode.gate.top)
-    draw.via("Metal2", "Metal3", ib_spine[0], diode.gate.bottom, ib_spine[1], diode.gate.top)
+    draw.via("Metal2", "Metal3", sum(ib_spine) / 2, diode.gate.bottom, ib_spine[1], diode.gate.top)
 
     # en on Metal4 over the row to its line, en_b above it to the switch
     en_y = (snap(highest + 1.6), snap(highest + 2.6))
@@ -221,24 +236,30 @@ def bias_devices(draw, x, y, en_line):
 # whole driver
 
 def plan_of(layout, sizes):
-    """Places from the sizes: the row is packed toward the axis, the coupling capacitors sit over it with the
-    bias devices between them, and the cascode gate's capacitor stands in the axis column beside the cascodes."""
+    """Places from the sizes: the row is packed toward the axis, each coupling capacitor sits over its gate
+    with the bias devices between the two, and the cascode gate's capacitor stands in the axis column
+    beside the cascodes."""
     scratch = Drawing(layout, layout.create_cell("scratch"))
     lines = rails()
     decoupling = find(DEVICES, "cap_cmim", plus="en", minus="vss")[1]
     decoupling_w, decoupling_l = micron(decoupling, "w"), micron(decoupling, "l")
     coupling_w, coupling_l = micron(sizes["coupling"], "w"), micron(sizes["coupling"], "l")
-    bottom_cell = scratch.pcell("nmos", w=sizes["bottom"]["w"], l=sizes["bottom"]["l"], ng=sizes["bottom"].get("ng", "1"))
-    height = scratch.shapes_of(bottom_cell, "Activ")[0].height()
 
+    def height(parameters):
+        cell = scratch.pcell("nmos", w=parameters["w"], l=parameters["l"], ng=parameters.get("ng", "1"))
+        return scratch.shapes_of(cell, "Activ")[0].height()
+
+    bottom_height, cascode_height = height(sizes["bottom"]), height(sizes["cascode"])
+    bias_height = max(height(entry[1]) for entry in bias_entries() if isinstance(entry, tuple))
+    bottom_width = active_width(scratch, "sg13_lv_nmos", sizes["bottom"])
     source_width = SIDE / (BOTTOM_LAYERS * DENSITY)
     out_width = snap(math.ceil(PEAK / (CASCODE_LAYERS * DENSITY) / 0.2) * 0.2)
-    row_width = (2 * source_width + out_width + active_width(scratch, "sg13_lv_nmos", sizes["bottom"])
+    row_width = (2 * source_width + out_width + bottom_width
                  + active_width(scratch, "sg13_lv_nmos", sizes["cascode"]) + 1.6)
     left_margin = 1.0 + micron(sizes["bias"], "w") + 1.0
     wire = PEAK / DENSITY
-    column_half = decoupling_w / 2 + 0.6 + TOP_GAP
     gap_half = bias_span(scratch) / 2 + 3.1 + 1.0
+    column_half = max(decoupling_w / 2 + 0.6 + TOP_GAP, gap_half)
     layout.delete_cell(scratch.cell.cell_index())
 
     # axis: wide enough for the capacitor row above and for the device row with its column below
@@ -246,17 +267,26 @@ def plan_of(layout, sizes):
     level_b = left_margin + row_width - out_width + wire + column_half
     axis = snap(max(level_a, level_b))
     row_x = snap(axis - column_half - wire + out_width - row_width)
+    gate_x = row_x + source_width + 0.4 + bottom_width / 2
+
+    # coupling capacitor next to the bias column, or centred over the gate when too small to reach it
+    coupling_x = snap(axis - gap_half - 0.6 - coupling_w)
+    if not coupling_x + 1.0 < gate_x < coupling_x + coupling_w - 1.0:
+        coupling_x = snap(gate_x - coupling_w / 2)
+    if coupling_w < 2.0 or coupling_x + coupling_w + 0.6 > axis - gap_half + 1e-6:
+        raise RuntimeError("no place for a coupling capacitor over its gate")
 
     load_y = snap(lines["vss"][1] + 1.0)
     row_y = snap(max(load_y + micron(sizes["load"], "w") + 2.6,
-                     lines["vss"][1] + decoupling_l + 2.0 - height))
-    top = row_y + height
+                     lines["vss"][1] + decoupling_l + 2.0 - cascode_height))
+    top = row_y + max(bottom_height, cascode_height)
     coupling_y = snap(top + 4.0)
-    return {"axis": axis, "row_x": row_x, "row_y": row_y, "top": top, "load_y": load_y,
-            "coupling_x": snap(axis - gap_half - 0.6 - coupling_w), "coupling_y": coupling_y,
-            "height": snap(coupling_y + coupling_l + 1.2),
+    bias_y = snap(top + 4.4)
+    return {"axis": axis, "row_x": row_x, "row_y": row_y, "top": top, "load_y": load_y, "gate_x": gate_x,
+            "coupling_x": coupling_x, "coupling_y": coupling_y,
+            "height": snap(max(coupling_y + coupling_l + 1.2, bias_y + bias_height + 5.2)),
             "column": (snap(axis - decoupling_w / 2 - 0.6), snap(axis + decoupling_w / 2 + 0.6)),
-            "decoupling": decoupling, "bias_y": snap(top + 4.4)}
+            "decoupling": decoupling, "bias_y": bias_y, "cascode_top": row_y + cascode_height}
 
 
 def driver(layout):
@@ -280,22 +310,25 @@ def driver(layout):
     scratch_span = bias_span(draw)
     bias_x = snap(axis - scratch_span / 2)
     en_line = (snap(bias_x - 2.6), snap(bias_x - 1.6))
-    bias_devices(draw, bias_x, plan["bias_y"], en_line)
+    _, bias_top = bias_devices(draw, bias_x, plan["bias_y"], en_line)
+    if bias_top + 1.0 > height:
+        raise RuntimeError("the bias devices stand above the cell's top edge")
 
     # cascode gate capacitor in the axis column, its plate on the vss rail and its top to the gate bar
     decoupling = plan["decoupling"]
     size_w, size_l = micron(decoupling, "w"), micron(decoupling, "l")
-    mim = capacitor(draw, decoupling, snap(axis - size_w / 2), snap(top - 0.5 - size_l))
+    mim = capacitor(draw, decoupling, snap(axis - size_w / 2), snap(plan["cascode_top"] - 0.5 - size_l))
     vss_rail = lines["vss"]
     draw.box("Metal5", mim.left - 0.6, vss_rail[0], mim.right + 0.6, mim.bottom)
     draw.cuts("Via4", mim.left - 0.6, vss_rail[0], mim.right + 0.6, vss_rail[1], 0.19, 0.29, 0.05, 0.05)
     drop = (snap(en_line[0] - 0.5), snap(en_line[1] + 0.5))
-    if not (mim.left + 0.6 < drop[0] and drop[1] < mim.right - 0.6):
-        raise RuntimeError("the en line misses the cascode gate capacitor's top plate")
+    if size_w < 4.4:
+        raise RuntimeError("the cascode gate capacitor is too narrow for its top plate's riser")
+    riser = snap(min(max(drop[0], mim.left + 0.6), mim.right - 0.6 - 2.0))
     stack_y = (pins["gate_bar"], snap(top + 2.2))
-    draw.box("Metal2", plan["column"][0], stack_y[0], plan["column"][1], pins["gate_bar"] + 0.29)
+    draw.box("Metal2", min(plan["column"][0], drop[0]), stack_y[0], max(plan["column"][1], drop[1]), stack_y[0] + 0.29)
     draw.via("Metal2", "TopMetal1", drop[0], stack_y[0], drop[1], stack_y[1])
-    draw.box("TopMetal1", drop[0], mim.top - 2.0, drop[1], stack_y[1])
+    draw.box("TopMetal1", min(riser, drop[0]), mim.top - 2.0, max(riser + 2.0, drop[1]), stack_y[1])
 
     # pins
     for polarity, mirror in (("p", False), ("n", True)):
