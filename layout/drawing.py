@@ -265,7 +265,7 @@ def picture(gds, png, width=800, height=580):
     view.save_image(str(png), width, height)
 
 
-# power wiring
+# PA driver
 
 def pieces(draw, metal, x1, y1, x2, y2):
     """The merged shapes of one metal of the cell, clipped to a rectangle."""

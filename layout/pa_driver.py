@@ -137,10 +137,9 @@ def half(layout, sizes, plan):
     # cascode gate bar on to the axis, where it meets the other half's
     draw.box("Metal2", cascode.gate.right - 0.5, cascode_top + 0.52, axis, cascode_top + 0.81)
 
-    # load resistor under the output spine, output and peaking pins below it on TopMetal1
+    # load resistor with its output pad under the output spine, output and peaking pins below on TopMetal1
     load_y = plan["load_y"]
-    length = micron(sizes["load"], "l")
-    pk_pad, out_pad = turned_resistor(draw, sizes["load"], snap(out_spine[0] + 0.43 - length - 0.43), load_y)
+    pk_pad, out_pad = turned_resistor(draw, sizes["load"], snap(out_spine[0] - micron(sizes["load"], "l")), load_y)
     cuts = math.ceil(PEAK / PER_CUT)
     depth = via_depth("Metal1", "Metal3", out_pad.height(), cuts)
     draw.via("Metal1", "Metal3", out_pad.left, out_pad.bottom, out_pad.left + depth, out_pad.top)
@@ -307,8 +306,7 @@ def driver(layout):
         draw.box("Metal4", 0, low, width, high)
 
     # bias devices, their en line down through the cascode gate bar to its rail
-    scratch_span = bias_span(draw)
-    bias_x = snap(axis - scratch_span / 2)
+    bias_x = snap(axis - bias_span(draw) / 2)
     en_line = (snap(bias_x - 2.6), snap(bias_x - 1.6))
     _, bias_top = bias_devices(draw, bias_x, plan["bias_y"], en_line)
     if bias_top + 1.0 > height:
@@ -326,7 +324,8 @@ def driver(layout):
         raise RuntimeError("the cascode gate capacitor is too narrow for its top plate's riser")
     riser = snap(min(max(drop[0], mim.left + 0.6), mim.right - 0.6 - 2.0))
     stack_y = (pins["gate_bar"], snap(top + 2.2))
-    draw.box("Metal2", min(plan["column"][0], drop[0]), stack_y[0], max(plan["column"][1], drop[1]), stack_y[0] + 0.29)
+    column = (min(plan["column"][0], drop[0]), max(plan["column"][1], drop[1]))
+    draw.box("Metal2", column[0], stack_y[0], column[1], stack_y[0] + 0.29)
     draw.via("Metal2", "TopMetal1", drop[0], stack_y[0], drop[1], stack_y[1])
     draw.box("TopMetal1", min(riser, drop[0]), mim.top - 2.0, max(riser + 2.0, drop[1]), stack_y[1])
 
