@@ -330,6 +330,10 @@ class ShortTransistor:
         draw.box("GatPoly", poly_left, top + 0.18, poly_right, top + 0.52)
         draw.cuts("Cont", poly_left, top + 0.27, poly_right, top + 0.43, 0.16, 0.2, 0.07, 0.0)
         bar_left, bar_right = active.center().x - 0.3, active.center().x + 0.3
+        draw.box("Metal1", bar_left, top + 0.22, bar_right, top + 0.81)
+        draw.box("Metal2", bar_left, top + 0.52, bar_right, top + 0.81)
+        draw.cuts("Via1", bar_left, top + 0.52, bar_right, top + 0.81, 0.19, 0.29, 0.05, 0.05)
+        self.gate = pya.DBox(bar_left, top + 0.52, bar_right, top + 0.81)
 
 
 # power wiring
@@ -418,8 +422,6 @@ class Narrow:
         draw.box("Metal2", bar_left, top + 0.52, bar_right, top + 0.81)
         draw.cuts("Via1", bar_left, top + 0.52, bar_right, top + 0.81, 0.19, 0.29, 0.05, 0.05)
         self.gate = pya.DBox(bar_left, top + 0.52, bar_right, top + 0.81)
-
-
 
 
 def narrow_row(draw, x, y, entries, clearance=0.4):

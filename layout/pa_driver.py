@@ -165,7 +165,7 @@ def half(layout, sizes, plan):
                       ("TopVia1", (pk_pad.right - reach, pk_pad.bottom, pk_right, pk_pad.top))):
         if len(pieces(draw, name, *box)) < cuts:
             raise RuntimeError(f"fewer than {cuts} {name} cuts on an output")
-    if out_pin[1] + TOP_GAP > plan["column"][0]:
+    if out_pin[1] + TOP_GAP > plan["column"][0] + 1e-6:
         raise RuntimeError("the output pin runs into the axis column")
     return cell, {"in": pin_x, "out": sum(out_pin) / 2, "pk": sum(pk_pin) / 2, "gate_bar": cascode_top + 0.52}
 
