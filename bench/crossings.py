@@ -32,10 +32,10 @@ LONG = ("compression", "gain_2g")
 # what each bench simulates, for the tables
 SOURCE = {
     "bias_tree": "schematic transistors",
-    "lo_buffer": "schematic LO buffers into the extracted core",
-    "held_chain": "schematic transistors, the core from its schematic pieces",
-    "gain_2g": "extracted core, the other blocks schematic",
-    "compression": "extracted core, the other blocks schematic",
+    "lo_buffer": "extracted LO buffers into the extracted core",
+    "held_chain": "the core from its schematic pieces, the PA driver extracted",
+    "gain_2g": "extracted core, LO buffers and PA driver, the other blocks schematic",
+    "compression": "extracted core, LO buffers and PA driver, the other blocks schematic",
 }
 
 # sign-off corners run beside the crossings, for comparison

@@ -64,18 +64,18 @@ Cw_mix_qp mix_qp vss 33.68f
 Cw_pre_qp pre_qp vss 27.15f
 Cw_mix_qn mix_qn vss 33.68f
 Cw_pre_qn pre_qn vss 27.15f
-Cw_sum_p sum_p vss 5.63f
-Cw_pa_ip pa_ip vss 7.59f
-Cw_sum_n sum_n vss 5.63f
-Cw_pa_in pa_in vss 7.59f
+Cw_sum_p sum_p vss 5.81f
+Cw_pa_ip pa_ip vss 7.77f
+Cw_sum_n sum_n vss 5.81f
+Cw_pa_in pa_in vss 7.77f
 Cw_pk_pa_p pk_pa_p vss 11.42f
 Cw_pk_pa_n pk_pa_n vss 11.42f
-Cw_ib_loi ib_loi vss 22.97f
-Cw_ib_loq ib_loq vss 24.55f
+Cw_ib_loi ib_loi vss 22.74f
+Cw_ib_loq ib_loq vss 24.32f
 Cw_ib_pre ib_pre vss 1.15f
-Cw_ib_pa ib_pa vss 14.59f
-Cw_ib_rx ib_rx vss 27.00f
+Cw_ib_pa ib_pa vss 14.44f
+Cw_ib_rx ib_rx vss 26.78f
 Cw_tx_en tx_en vss 1.15f
-Cw_bias_en bias_en vss 27.59f
+Cw_bias_en bias_en vss 27.36f
 Cw_lo_en lo_en vss 1.35f
 .ends iq_upconverter
