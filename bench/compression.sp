@@ -14,8 +14,13 @@ Xload out_p out_n output_load
 Xrf rf_p rf_n receive_source amp={amp} frf=2.2e9
 Xrx rx_ip rx_in rx_qp rx_qn baseband_load
 
-* PA bottom device, for headroom at the 1 dB point
-.save v(out_p) v(out_n) v(xdut.xpa.mid_p) @n.xdut.xpa.xm1p.nsg13_lv_nmos[vdss]
+* PA bottom device, for headroom at the 1 dB point. Its Vdsat is read on a replica of one finger of XM1p
+* (w/ng and l) held at that finger's gate and drain voltages, because the PA's extraction renumbers its
+* fingers and has no XM1p to probe.
+Ereplica_gate replica_gate 0 xdut.xpa.gate_p 0 1
+Ereplica_drain replica_drain 0 xdut.xpa.mid_p 0 1
+Xreplica replica_drain replica_gate 0 0 sg13_lv_nmos w=10u l=0.13u
+.save v(out_p) v(out_n) v(xdut.xpa.mid_p) @n.xreplica.nsg13_lv_nmos[vdss]
 
 * receive switches, gate drive against the switched side, for their margins
 .save v(rx_ip) v(rx_in) v(rx_qp) v(rx_qn) v(xdut.xrx.sw_p) v(xdut.xrx.sw_n)
@@ -31,7 +36,7 @@ foreach level 0.01 0.02 0.05 0.1 0.15 0.2 0.3 0.4 0.6
   tran 2p 16n 0 5p
   let out = v(out_p) - v(out_n)
   let vds = v(xdut.xpa.mid_p)
-  let vdsat = @n.xdut.xpa.xm1p.nsg13_lv_nmos[vdss]
+  let vdsat = @n.xreplica.nsg13_lv_nmos[vdss]
   let rx_i = v(rx_ip) - v(rx_in)
   let rx_q = v(rx_qp) - v(rx_qn)
   * element-wise max and min of two vectors
