@@ -13,6 +13,15 @@ Vdd_pre vdd_pre 0 {vdd}
 Vdd_pa vdd_pa 0 {vdd}
 Xchain vdd vdd_pre vdd_pa 0 bb_ip bb_in bb_qp bb_qn sum_p sum_n sum_p out_p out_n held_chain
 
+* The PA bottom devices' Vdsat is read on a replica of one finger of XM1p and XM1n (w/ng and l), each
+* held at its side's gate and drain voltages, because the PA's extraction has no XM1p or XM1n to probe.
+Ereplica_gate_p replica_gate_p 0 xchain.xcore.xpa.gate_p 0 1
+Ereplica_drain_p replica_drain_p 0 xchain.xcore.xpa.mid_p 0 1
+Xreplica_p replica_drain_p replica_gate_p 0 0 sg13_lv_nmos w=10u l=0.13u
+Ereplica_gate_n replica_gate_n 0 xchain.xcore.xpa.gate_n 0 1
+Ereplica_drain_n replica_drain_n 0 xchain.xcore.xpa.mid_n 0 1
+Xreplica_n replica_drain_n replica_gate_n 0 0 sg13_lv_nmos w=10u l=0.13u
+
 .control
 op
 
@@ -28,8 +37,8 @@ let sum_level_v = v(sum_p)
 
 * PA bottom device, Vds less Vdsat on the worse side
 let i_pa_ma = -i(Vdd_pa) * 1e3
-let headroom_p_v = v(xchain.xcore.xpa.mid_p) - @n.xchain.xcore.xpa.xm1p.nsg13_lv_nmos[vdss]
-let headroom_n_v = v(xchain.xcore.xpa.mid_n) - @n.xchain.xcore.xpa.xm1n.nsg13_lv_nmos[vdss]
+let headroom_p_v = v(xchain.xcore.xpa.mid_p) - @n.xreplica_p.nsg13_lv_nmos[vdss]
+let headroom_n_v = v(xchain.xcore.xpa.mid_n) - @n.xreplica_n.nsg13_lv_nmos[vdss]
 let pa_headroom_mv = headroom_p_v * 1e3
 if headroom_n_v < headroom_p_v
   let pa_headroom_mv = headroom_n_v * 1e3
