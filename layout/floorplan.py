@@ -273,10 +273,10 @@ def plan():
         left_and_mirror(upper, facing_pins[1], right - size, height + GAP / 2)
         return right - size
 
+    # level with the buffer's peaking pins, or raised until the lower site clears the bias tree
     pin_height = loi.pin("pkp")[1] / 2 + loi.pin("pkn")[1] / 2
-    if pin_height - GAP / 2 - sites["XLloi_p"].size < bias.top + GAP:
-        raise ValueError("the LO inductor sites run into the bias tree")
-    edge = pair("XLloi_n", "XLloi_p", -GAP, pin_height, ("XLloq_n", "XLloq_p"))
+    lo_height = max(pin_height, bias.top + GAP + sites["XLloi_n"].size + GAP / 2)
+    edge = pair("XLloi_n", "XLloi_p", -GAP, lo_height, ("XLloq_n", "XLloq_p"))
     pair("XLmix_ip", "XLmix_qn", edge - GAP, core.height + channel / 2, ("XLmix_in", "XLmix_qp"))
 
     # wires: capacitor, net, from (block or site, pin), to, class

@@ -1,7 +1,7 @@
 * IQ upconverter, analog top
 
 * peaking inductors in nH, also read by the stability bench
-.param l_lo_peak=1.5 l_mix=2 l_pa_in=2.5 l_pa_peak=1.2
+.param l_lo_peak=2.6 l_mix=2 l_pa_in=2.5 l_pa_peak=1.4
 
 .subckt iq_upconverter vdd vss bb_ip bb_in bb_qp bb_qn lo_ip lo_in lo_qp lo_qn iref bias_en lo_en tx_en pa_en out_p out_n
 + rf_p rf_n rx_ip rx_in rx_qp rx_qn
@@ -13,7 +13,7 @@ Xbias vdd vss iref bias_en tx_en ib_loi ib_loq ib_pa ib_pre ib_rx bias_tree
 Xloi vdd vss lo_en ib_loi lo_ip lo_in loi_p loi_n pk_loi_p pk_loi_n lo_buffer
 Xloq vdd vss lo_en ib_loq lo_qp lo_qn loq_p loq_n pk_loq_p pk_loq_n lo_buffer
 
-* LO shunt peaking, largest 6 GHz swing with at most 5 % overshoot
+* LO shunt peaking, sized for the 6 GHz swing at slow against the drawn buffer and both mixers
 XLloi_p pk_loi_p vdd vss inductor l_nh={l_lo_peak}
 XLloi_n pk_loi_n vdd vss inductor l_nh={l_lo_peak}
 XLloq_p pk_loq_p vdd vss inductor l_nh={l_lo_peak}
@@ -52,18 +52,18 @@ Cw_loq_p_tx loq_p vss 2.96f
 Cw_loq_p_rx loq_p vss 0.35f
 Cw_loq_n_tx loq_n vss 2.96f
 Cw_loq_n_rx loq_n vss 0.35f
-Cw_pk_loi_p pk_loi_p vss 10.47f
-Cw_pk_loi_n pk_loi_n vss 10.47f
-Cw_pk_loq_p pk_loq_p vss 10.47f
-Cw_pk_loq_n pk_loq_n vss 10.47f
-Cw_mix_ip mix_ip vss 33.68f
-Cw_pre_ip pre_ip vss 27.15f
-Cw_mix_in mix_in vss 33.68f
-Cw_pre_in pre_in vss 27.15f
-Cw_mix_qp mix_qp vss 33.68f
-Cw_pre_qp pre_qp vss 27.15f
-Cw_mix_qn mix_qn vss 33.68f
-Cw_pre_qn pre_qn vss 27.15f
+Cw_pk_loi_p pk_loi_p vss 13.38f
+Cw_pk_loi_n pk_loi_n vss 13.38f
+Cw_pk_loq_p pk_loq_p vss 13.38f
+Cw_pk_loq_n pk_loq_n vss 13.38f
+Cw_mix_ip mix_ip vss 38.44f
+Cw_pre_ip pre_ip vss 31.90f
+Cw_mix_in mix_in vss 38.44f
+Cw_pre_in pre_in vss 31.90f
+Cw_mix_qp mix_qp vss 38.44f
+Cw_pre_qp pre_qp vss 31.90f
+Cw_mix_qn mix_qn vss 38.44f
+Cw_pre_qn pre_qn vss 31.90f
 Cw_sum_p sum_p vss 5.81f
 Cw_pa_ip pa_ip vss 7.77f
 Cw_sum_n sum_n vss 5.81f
