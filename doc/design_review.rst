@@ -365,3 +365,64 @@ frequency bins, the available-power definition and the T-pad values of the bench
 and the sequencer's RTL testbench and reset test. It did not run the 30-sample
 mismatch rows, the loopback and power benches, or a change of rx_only while enabled
 at the transistor level.
+
+Review of the plan for the drawn blocks and the hot edge
+--------------------------------------------------------
+
+The plan to draw the LO buffers, the PA driver and the receive mixer, to widen the
+transmit gain at the hot, slow, low-supply edge first, and to mend the clock gate was
+read by one fresh reviewer with the specification, the plan, the landed netlists and
+RTL and the PDK's standard-cell Liberty. It worked cases by hand and ran short scratch
+decks of the schematic. Its four findings were fixed in the plan before design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - A free-running two-flop synchronizer ahead of the PDK's latch clock gate adds
+       2.54 uA at fast (0.92 uA a flop, 0.71 uA the gate), which takes power-down to
+       5.30 uA against 5 uA.
+     - high
+     - The clock stays dead in power-down. The clock gate is not reworked in this
+       design yet, so the OR-type gate and its listed miss stand.
+     - ``powerdown_current`` and ``powerdown_rx_only`` at fast (``powerdown``), and the
+       gate-level miss in the pending list (``sequencer_gate_level``).
+   * - 29
+     - More LO tail current alone costs gain. The DC-coupled inputs leave part of it in
+       the off side, so 85 instead of 68 units with the 150 ohm loads lowered the LO
+       high level from 1.015 to 0.969 V at ss, 1.08 V, 85 C and the hot gain by
+       0.62 dB, and the receive common-mode copy no longer tracked the LO mid level.
+     - high
+     - The LO drive was not changed. The gain came from the PA driver and the peaking
+       inductors instead (Design notes, Transmit gain thin at 85 C and low supply). The
+       LO tail moved to 17 fingers of 13 um, which keeps the LO levels of the 68 narrow
+       fingers (Design notes, LO tail current up by a fifth with wide fingers).
+     - ``conversion_gain_hot`` at every corner (``gain_2g``), ``rx_compression`` at
+       fast (``compression``), and the ``lo_buffer`` levels in ``make crossings``.
+   * - 30
+     - The 9.5 dB aim at ss, 1.08 V, 85 C is out of reach of the LO levers, about
+       9.3 dB with no wire between blocks, while each 100 fF on a PA gate costs 0.40 dB
+       there and the PA devices lose most of the hot gain.
+     - high
+     - The PA bottom device went from 150 to 200 um and its cascode from 300 to 400 um
+       at the same current, the PA input series inductors from 3 to 2.5 nH and the PA
+       shunt peaking from 0.5 to 1.4 nH, and the LO shunt peaking from 1.5 to 2.6 nH
+       against the drawn buffer's capacitance. The design notes keep the measured
+       levers and a capacitance budget of the LO lines and PA gates.
+     - ``conversion_gain_hot`` in CI, and ``make crossings`` on the final design for
+       the worst crossing, best-case passives (Crossings).
+   * - 31
+     - The extraction writes every finger as a device, and with the LO buffers, PA
+       driver and receive mixer written that way a chain run of ``gain_2g`` at tt went
+       from 39 to 104 CPU s, which would take CI to about 67 minutes.
+     - medium
+     - No more fingers than matching needs. The LO tail is 17 fingers instead of 68,
+       so a buffer extracts as 73 devices instead of 175, and the PA keeps 10 um
+       fingers. One chain run was timed with each layout key before it landed.
+     - CI's wall time and each bench's minutes in the README.
