@@ -14,7 +14,7 @@ This IP is the transmit and receive path of a duty-cycled, stepped-frequency die
  clk, rst_n, enable, rx_only ──► wake_sequencer ──► bias_en, lo_en, tx_en, pa_en, ready
 ```
 
-The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They drive a voltage-mode double-balanced passive mixer of NMOS switches, one quad for I and one for Q. Each of the four mixer outputs reaches the pre-PA through a 2 nH series inductor. The pre-PA is four resistive-feedback inverters with split gates. The NMOS gate is AC-coupled and self-biased through a 2 kohm feedback resistor, and the PMOS gate is AC-coupled from the same input and biased from a diode that the bias tree feeds, so each inverter carries about 3 mA however much of the 1.08 V supply the thresholds take (2.27 to 3.48 mA over the crossings in `make crossings` on commit d9b699e, schematic transistors). The Q inverters drive the opposite output, so the upper sideband adds and the lower one cancels. The mixer and the pre-PA are drawn as one cell, tx_core, by a klayout.db script, and every chain bench simulates its extraction. A pseudo-differential cascode PA driver, behind its own series inductors, drives the load. A bias tree mirrors the 50 uA reference to every stage and powers each stage down with stacked off devices. The wake-up sequencer is SystemVerilog. It gates its own clock at the pin, so nothing toggles while the IP is off, and it goes through the stock OpenROAD flow. A real-number SystemVerilog model of the chain, whose parameters come from block runs of the same corner, stands in for the transistors in chip-level simulation. The datasheet is in doc.
+The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They drive a voltage-mode double-balanced passive mixer of NMOS switches, one quad for I and one for Q. Each of the four mixer outputs reaches the pre-PA through a 2 nH series inductor. The pre-PA is four resistive-feedback inverters with split gates. The NMOS gate is AC-coupled and self-biased through a 2 kohm feedback resistor, and the PMOS gate is AC-coupled from the same input and biased from a diode that the bias tree feeds, so each inverter carries about 3 mA however much of the 1.08 V supply the thresholds take (2.27 to 3.48 mA over the crossings in `make crossings` on commit d9b699e, schematic transistors). The Q inverters drive the opposite output, so the upper sideband adds and the lower one cancels. A pseudo-differential cascode PA driver (200 um bottom and 400 um cascode devices a side at about 11 mA), behind its own series inductors, drives the load. Three blocks are drawn, each by a klayout.db script of its own that reads its sizes from the schematic: tx_core (the mixer and the pre-PA in one cell), lo_buffer (one cell placed as the I and the Q buffer) and pa_driver. Every chain bench simulates their extraction. The floorplan places the two LO buffers between the transmit core and the receive mixer, so each LO line runs the same short way to both mixers, and the PA driver under the pre-PA's outputs. The wires between blocks are not drawn, and the top netlist carries each as a named load from its length in the floorplan and the capacitance per um of an extracted sample line. A bias tree mirrors the 50 uA reference to every stage and powers each stage down with stacked off devices. The wake-up sequencer is SystemVerilog. It gates its own clock at the pin, so nothing toggles while the IP is off, and it goes through the stock OpenROAD flow. A real-number SystemVerilog model of the chain, whose parameters come from block runs of the same corner, stands in for the transistors in chip-level simulation. The datasheet is in doc.
 
 ## Results
 
@@ -116,12 +116,12 @@ Every inductor is a lumped model placed at the top level between block pins, so 
 
 | place | count | value | parameter in `netlist/iq_upconverter.spice` |
 |---|---|---|---|
-| LO buffer shunt peaking | 4 | 1.5 nH | l_lo_peak |
+| LO buffer shunt peaking | 4 | 2.6 nH | l_lo_peak |
 | mixer to pre-PA, series | 4 | 2 nH | l_mix |
-| pre-PA to PA driver, series | 2 | 3 nH | l_pa_in |
-| PA driver shunt peaking | 2 | 0.5 nH | l_pa_peak |
+| pre-PA to PA driver, series | 2 | 2.5 nH | l_pa_in |
+| PA driver shunt peaking | 2 | 1.4 nH | l_pa_peak |
 
-The benches that rebuild part of the chain (loop gain, block benches) read the same parameters.
+The benches that rebuild part of the chain (loop gain, block benches) read the same parameters. The floorplan shows each inductor's site, an octagonal spiral whose outer diameter comes from the modified Wheeler expression for that value, and the wires to the sites are among the top netlist's wire loads.
 
 ## Wake-up
 
@@ -143,11 +143,11 @@ The project needs the `signoff` command (the sign-off tool of this machine), ngs
 
 | command | does |
 |---|---|
-| `make typical` | builds the sequencer and runs the whole chain with it at typical (`CORNER=slow` or `fast` for another corner), printing gain_db, settle_ns and ready_ns |
-| `make layout` | draws the core into `build/layout/tx_core.gds` (`make layout-picture` remakes `doc/tx_core_layout.png`) |
+| `make typical` | builds the sequencer, draws the blocks and runs the whole chain with it at typical on their extraction (`CORNER=slow` or `fast` for another corner), printing gain_db, settle_ns and ready_ns; CI runs it on a clean clone beside `make check` |
+| `make layout` | draws tx_core, lo_buffer and pa_driver into `build/layout/CELL.gds` (`make layout-picture` remakes `doc/CELL_layout.png`) |
 | `make wire-sample` | extracts 100 um sample lines of the LO, PA gate and bias wires with Magic (capacitance only) and prints their fF/um |
 | `make floorplan` | the floorplan from the drawn blocks' GDS in `build/layout`: prints every wire between blocks, writes their loads into `netlist/iq_upconverter.spice` and `tests/cases/floorplan_wires.txt`, and draws `doc/floorplan.png` |
-| `make check` | the measurement tests, then draws the core, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
+| `make check` | the measurement tests, then draws the blocks, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` |
 | `make crossings` | block benches and the chain's gain and compression, transmit and receive, at the crossings, once, outside CI (`JOBS=5` gave 21 minutes) |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its slack at slow and fast |
 | `make sequencer-cells` | the synthesized sequencer as a SPICE subcircuit of kit cells, for the power-down bench |
@@ -166,11 +166,11 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | folder | holds |
 |---|---|
 | netlist | one block a file: bias_tree, lo_buffer, tx_core (mixer and pre-PA, with the small subcircuits it is built from), rx_mixer, pa_driver, inductor, and the analog top iq_upconverter |
-| layout | tx_core.py, the klayout.db script of the core |
+| layout | one klayout.db script a drawn block (tx_core.py, lo_buffer.py, pa_driver.py), the drawing steps they share (drawing.py), the sample lines of the wires (wire_sample.py) and the floorplan (floorplan.py) |
 | rtl | wake_sequencer.sv |
 | model | upconverter_model.sv, the real-number model, and its typical parameters |
 | flow | the stock-flow configuration, constraints and scripts of the sequencer, and the generator of its cell netlist |
 | bench | the ngspice testbenches, their shared sources and loads, the d_cosim wrapper of the sequencer, bench/measure (Python), the model bench (bench/model), the sequencer's Icarus testbenches (bench/logic), the held chain shared by the block, loop-gain and model decks (bench/held_chain.spice), the runs outside CI (bench/blocks, bench/crossings.toml and bench/crossings.py; bench/power_blocks.*; bench/receive_sweep.*) |
-| signoff | the two configurations, the copied limits and the pending list |
+| signoff | upconverter.toml (kind models, the whole chain) and one analog configuration a drawn block (tx_core, lo_buffer, pa_driver), the copied limits and the pending list |
 | tests | pytest of the measurement code, with its synthesized inputs in tests/cases, and the planted faults in tests/faults |
 | doc | datasheet, design review, design notes, the crossings, the plots and the script that makes them |
