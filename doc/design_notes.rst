@@ -394,3 +394,45 @@ finger width. The tail is now 17 fingers of 13 um (221 um). The ``lo_buffer`` bl
 bench (scratch configuration, schematic) gives high and low levels of 1.093 and 0.373 V
 at tt, 1.044 and 0.254 V at slow and 1.170 and 0.537 V at fast, against 1.098 and
 0.378 V, 1.051 and 0.267 V and 1.157 and 0.528 V with the 68 narrow fingers.
+
+Capacitance budget of the drawn blocks
+--------------------------------------
+
+Each 100 fF on an LO line costs 0.4 to 0.5 dB of gain at ss, 1.08 V, 85 C, and each
+100 fF on a PA gate 0.40 dB (Design review, finding 30). The table charges what the
+drawing and the floorplan put on those nodes against the estimates that the schematic
+carried before. The block figures are sums over each block's extraction (capacitance
+only, ``signoff run`` on its own configuration), and the wires come from ``make
+floorplan`` with the sample lines of ``make wire-sample``.
+
+=========================  ================  =========================================
+Node, each                 Estimate (fF)     Drawn (fF)
+=========================  ================  =========================================
+LO buffer output           30                36.6 to 37.0 in the buffer (13 to the tail
+                                             node, 5.5 across the pair, 8.5 to vss),
+                                             and 3.3 of wire to both mixers
+PA gate                    20                36.8 in the PA (24 of it the coupling
+                                             capacitor's bottom plate), and 7.8 of wire
+                                             on the PA input before the capacitor
+mixer output, pre-PA input none              38.4 and 31.9 of wire to the series
+                                             inductor's site
+=========================  ================  =========================================
+
+Charged at those rates, the LO lines lose about 0.05 dB and the PA gates about 0.1 dB
+at the hot edge. The chain runs agree. With the LO buffer and the PA driver extracted
+and the first floorplan's wires in, the scratch configuration of the hot levers gave
+9.68 dB at the crossing with best-case passives, against 10.04 dB for the same circuit
+as schematics without wires, and 9.79 dB with the mixer-to-inductor wires taken out.
+
+The extracted LO buffer cost more at the top of the band. At slow the 6 GHz point fell
+from -5.10 to -6.64 dB, under the stretch row's -6 dB, and 5.15 dB with the buffer back
+on its schematic. The buffer's 6 GHz swing at slow fell from 0.652 to 0.596 V (the
+``lo_buffer`` block bench at 6 GHz, scratch copy), so its output pole was the limit, not
+the wires. More LO shunt peaking recovers it, because the optimum peaking grows with
+the output capacitance. With 1.8, 2.0, 2.3 and 3 nH (1.5 nH before) the 6 GHz point at
+slow read -6.38, -6.22, -6.02 and -5.60 dB (the last with 1.4 nH at the PA output). We
+chose 2.6 nH of LO peaking and 1.4 nH at the PA output, which gave -5.72 dB at slow,
+-1.81 dB at tt and -1.82 dB at fast for the 6 GHz point, 10.04 dB at the hot crossing,
+13.78 dB at tt and 13.05 dB at fast, and a receive input 1 dB point of -5.51 dBm at
+fast. The 2.3 nH PA input inductor, and the mixer wires taken out, each moved the 6 GHz
+point by less than 0.1 dB.
