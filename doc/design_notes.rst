@@ -425,7 +425,7 @@ and the first floorplan's wires in, the scratch configuration of the hot levers 
 as schematics without wires, and 9.79 dB with the mixer-to-inductor wires taken out.
 
 The extracted LO buffer cost more at the top of the band. At slow the 6 GHz point fell
-from -5.10 to -6.64 dB, under the stretch row's -6 dB, and 5.15 dB with the buffer back
+from -5.10 to -6.64 dB, under the stretch row's -6 dB, and read -5.15 dB with the buffer back
 on its schematic. The buffer's 6 GHz swing at slow fell from 0.652 to 0.596 V (the
 ``lo_buffer`` block bench at 6 GHz, scratch copy), so its output pole was the limit, not
 the wires. More LO shunt peaking recovers it, because the optimum peaking grows with
@@ -434,5 +434,5 @@ slow read -6.38, -6.22, -6.02 and -5.60 dB (the last with 1.4 nH at the PA outpu
 chose 2.6 nH of LO peaking and 1.4 nH at the PA output, which gave -5.72 dB at slow,
 -1.81 dB at tt and -1.82 dB at fast for the 6 GHz point, 10.04 dB at the hot crossing,
 13.78 dB at tt and 13.05 dB at fast, and a receive input 1 dB point of -5.51 dBm at
-fast. The 2.3 nH PA input inductor, and the mixer wires taken out, each moved the 6 GHz
-point by less than 0.1 dB.
+fast. A 2.2 nH PA input inductor, and the mixer wires taken out, each moved the 6 GHz
+point by less than 0.1 dB (-6.57 dB each).
