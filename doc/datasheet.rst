@@ -14,8 +14,9 @@ characteristics, schematic transistors with the core extracted). With
 rx_only high the pre-PA and the PA stay off and only the receive path comes up.
 
 The analog blocks are hand-written SPICE with the PDK's sg13_lv MOS, rppd resistors
-and cap_cmim capacitors. The transmit mixer and pre-PA are drawn as one cell,
-``tx_core``, and the receive mixer is not drawn yet. The sequencer is
+and cap_cmim capacitors. Three cells are drawn: ``tx_core`` (the transmit mixer and
+pre-PA), ``lo_buffer`` (placed as the I and the Q buffer) and ``pa_driver``. The bias
+tree and the receive mixer are not drawn yet. The sequencer is
 SystemVerilog, and a real-number SystemVerilog model stands in for the whole path in
 chip-level simulation.
 
@@ -42,8 +43,9 @@ Block diagram
    * - Block
      - Operation
    * - LO buffers
-     - Two CML pairs (I and Q) with 150 ohm rppd loads and 1.5 nH shunt-peaking
-       inductors. Each tail is 68 units of the 100 uA that the bias tree delivers.
+     - Two CML pairs (I and Q) with 150 ohm rppd loads and 2.6 nH shunt-peaking
+       inductors. Each tail carries about 68 times the 100 uA that the bias tree
+       delivers, in 17 fingers of 13 um on a 4 um diode.
    * - Mixer
      - Two voltage-mode double-balanced quads of NMOS switches (32 um each), driven by
        the LO buffers. The baseband is DC-coupled through the switches.
@@ -60,9 +62,9 @@ Block diagram
        period. The input is AC-coupled through 3.75 pF and biased through 2 kohm from a
        common mode that tracks the LO's low level.
    * - PA driver
-     - A pseudo-differential cascode (150 um bottom, 300 um cascode a side) at about
-       11 mA a side, with 0.5 nH shunt peaking. It is reached from the pre-PA through
-       3 nH series inductors.
+     - A pseudo-differential cascode (200 um bottom, 400 um cascode a side) at about
+       11 mA a side, with 1.4 nH shunt peaking. It is reached from the pre-PA through
+       2.5 nH series inductors.
    * - Bias tree
      - Mirrors the 50 uA reference to every stage and powers each stage down with
        stacked off devices.
@@ -77,7 +79,7 @@ inverter and 20.1 to 24.8 mA for both sides of the PA driver.
 Inductors
 ~~~~~~~~~
 
-The inductors are not part of the drawn core. In every simulation they are lumped
+The inductors are not part of any drawn cell. In every simulation they are lumped
 models placed at the top level between block pins, with a series resistance that gives
 a Q of 8 at 5 GHz and 5 fF per nH from each end to ground. The integrating chip must
 provide inductors of the values below with at least that Q.
@@ -90,16 +92,16 @@ provide inductors of the values below with at least that Q.
      - Value (nH)
    * - LO buffer shunt peaking
      - 4
-     - 1.5
+     - 2.6
    * - Mixer to pre-PA, series
      - 4
      - 2
    * - Pre-PA to PA driver, series
      - 2
-     - 3
+     - 2.5
    * - PA driver shunt peaking
      - 2
-     - 0.5
+     - 1.4
 
 Pins
 ----

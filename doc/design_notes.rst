@@ -402,19 +402,20 @@ Each 100 fF on an LO line costs 0.4 to 0.5 dB of gain at ss, 1.08 V, 85 C, and e
 100 fF on a PA gate 0.40 dB (Design review, finding 30). The table charges what the
 drawing and the floorplan put on those nodes against the estimates that the schematic
 carried before. The block figures are sums over each block's extraction (capacitance
-only, ``signoff run`` on its own configuration), and the wires come from ``make
-floorplan`` with the sample lines of ``make wire-sample``.
+only, ``signoff run`` on its own configuration in ``make check`` on commit 90f9d89), and
+the wires come from ``make floorplan`` with the sample lines of ``make wire-sample``.
 
 =========================  ================  =========================================
 Node, each                 Estimate (fF)     Drawn (fF)
 =========================  ================  =========================================
-LO buffer output           30                36.6 to 37.0 in the buffer (13 to the tail
-                                             node, 5.5 across the pair, 8.5 to vss),
+LO buffer output           30                36.2 to 36.5 in the buffer (about 13 to
+                                             the tail node and 5.5 across the pair),
                                              and 3.3 of wire to both mixers
-PA gate                    20                36.8 in the PA (24 of it the coupling
-                                             capacitor's bottom plate), and 7.8 of wire
-                                             on the PA input before the capacitor
-mixer output, pre-PA input none              38.4 and 31.9 of wire to the series
+PA gate                    20                39.3 in the PA (about 24 of it the
+                                             coupling capacitor's bottom plate), and
+                                             7.8 of wire on the PA input before the
+                                             capacitor
+mixer out, pre-PA in      none              38.4 and 31.9 of wire to the series
                                              inductor's site
 =========================  ================  =========================================
 
