@@ -415,7 +415,7 @@ PA gate                    20                39.3 in the PA (about 24 of it the
                                              coupling capacitor's bottom plate), and
                                              7.8 of wire on the PA input before the
                                              capacitor
-mixer out, pre-PA in      none              38.4 and 31.9 of wire to the series
+mixer out, pre-PA in       none              38.4 and 31.9 of wire to the series
                                              inductor's site
 =========================  ================  =========================================
 
