@@ -980,24 +980,138 @@ against both clk edges (Design notes, Clock-gating check lost in a timing loop).
      - at least 0 ns
      - 0.136 ns
 
-Core layout
------------
+Layout
+------
+
+Three cells are drawn, each by a klayout.db script of its own (``make layout``) that
+reads every size from the block's schematic and uses the drawing steps in
+``layout/drawing.py``. Each has an analog configuration of its own,
+``signoff/tx_core.toml``, ``signoff/lo_buffer.toml`` and ``signoff/pa_driver.toml``,
+which holds the cell to the PDK's DRC with no error, to an LVS match against its
+schematic, and to the conversion gain at every corner with that cell extracted. Every
+chain bench of ``signoff/upconverter.toml`` simulates the three extractions together.
+The bias tree and the receive mixer are not drawn yet, and their schematics carry
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Extent (um)
+     - Area (um2)
+     - Extracted devices
+   * - ``tx_core``
+     - 239.8 x 171.9
+     - 41,054
+     - every finger of the switches and inverters
+   * - ``lo_buffer``, placed twice
+     - 43.3 x 69.9
+     - 3,031
+     - 73
+   * - ``pa_driver``
+     - 127.1 x 96.6
+     - 12,276
+     - 124
+
+The extents are what the scripts print, and the areas are signoff's figures in
+``make check`` on commit 90f9d89.
+
+Floorplan
+~~~~~~~~~
+
+.. figure:: floorplan.png
+
+   The floorplan from ``make floorplan``: drawn blocks from their GDS, the bias tree
+   and receive mixer as estimates, and the inductor sites.
+
+The two LO buffers sit between the transmit core and the receive mixer, over the core's
+LO pins, with the Q buffer mirrored so that the I and Q paths are mirror images. Each
+LO line runs 42 um down to the core and 5 um up to the receive mixer. The PA driver
+sits under the pre-PA's outputs and the bias tree beside the core. The whole IP with
+its twelve inductor sites takes 1079 by 899 um. An inductor's site is an octagonal
+spiral of three 6 um turns at 2 um spacing, with its outer diameter from the modified
+Wheeler expression for its value and 15 um kept clear around it.
+
+The wires between blocks are not drawn. The top netlist carries each as a capacitor to
+ground from its length in the floorplan and the capacitance per um of a 100 um sample
+line that Magic extracts (``make wire-sample``, capacitance only). The matched wires of
+each I and Q or p and n group are padded to the longest one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Metal, width
+     - Length (um)
+     - Load (fF, each)
+   * - LO lines to tx_core and to rx_mixer
+     - Metal5, 2 um (0.0704 fF/um)
+     - 42 and 5
+     - 2.96 and 0.35
+   * - LO buffer to its shunt inductor
+     - TopMetal1, 3 um (0.0940 fF/um)
+     - 142.3
+     - 13.38
+   * - mixer output and pre-PA input to their series inductor
+     - TopMetal1, 3 um
+     - 408.9 and 339.4
+     - 38.44 and 31.90
+   * - pre-PA output and PA input to their series inductor
+     - TopMetal1, 3 um
+     - 61.8 and 82.6
+     - 5.81 and 7.77
+   * - PA driver to its shunt inductor
+     - TopMetal1, 3 um
+     - 121.5
+     - 11.42
+   * - bias and enable lines
+     - Metal3, 1 um (0.0753 fF/um)
+     - 15 to 363
+     - 1.15 to 27.36
+
+Core
+~~~~
 
 .. figure:: tx_core_layout.png
 
    The drawn core, ``tx_core``, from ``layout/tx_core.py`` (``make layout-picture``).
 
 The core holds the two mixer quads and the four pre-PA inverters with their coupling
-capacitors and feedback resistors. ``layout/tx_core.py`` reports its extent as 239.8 by
-171.9 um, and signoff's area figure for the drawn cell is 41,054 um2. The mixer switches
-sit in one row at the top, with the I and Q quads side by side. The pre-PA inverters sit
-at the bottom, next to the summing outputs sum_p and sum_n, and the cap_cmim coupling
-capacitors (3.75 pF and 2.4 pF an inverter) fill the middle. The I and Q paths are drawn
-alike. A vss track runs between the LO buses and the mixer output buses, and the LO
-buses are ordered so that each pair sees the same surroundings, because the LO
-feedthrough depends on the capacitance from each output to both phases of an LO pair.
+capacitors and feedback resistors. The mixer switches sit in one row at the top, with
+the I and Q quads side by side. The pre-PA inverters sit at the bottom, next to the
+summing outputs sum_p and sum_n, and the cap_cmim coupling capacitors (3.75 pF and
+2.4 pF an inverter) fill the middle. The I and Q paths are drawn alike. A vss track
+runs between the LO buses and the mixer output buses, and the LO buses are ordered so
+that each pair sees the same surroundings, because the LO feedthrough depends on the
+capacitance from each output to both phases of an LO pair.
 
-``signoff/tx_core.toml`` holds the core to the PDK's DRC with no error, to an LVS match
-against ``netlist/tx_core.spice``, and to the conversion gain at every corner on its
-extraction. The LO buffers, bias tree and PA driver are not drawn, and their schematics
-carry estimated wire loads.
+LO buffer
+~~~~~~~~~
+
+.. figure:: lo_buffer_layout.png
+
+   The LO buffer, ``lo_buffer``, from ``layout/lo_buffer.py``.
+
+The input pair is drawn as four quarters of six fingers and the two loads as four
+halves, each set crossed about one axis, so that gradients reach both sides alike. The
+tail's 17 fingers and its switch sit in one row beside the diode copy. The outputs run
+as 3 um Metal5 lines from the bottom edge to the top edge, so the transmit core below
+and the receive mixer above take them straight, and the two lines swap sides twice so
+that each sees the same neighbours. In the extraction each output carries 36.2 to
+36.5 fF, against 30 fF that the schematic estimated.
+
+PA driver
+~~~~~~~~~
+
+.. figure:: pa_driver_layout.png
+
+   The PA driver, ``pa_driver``, from ``layout/pa_driver.py``.
+
+The two halves are mirrored about a vertical axis, with the bias diode and the enable
+inverter on the axis between the 50 um coupling capacitors, and the cascode gate's
+decoupling capacitor in the axis column beside the cascodes. Each coupling capacitor
+sits over its gate with its bias resistor beside it. The inputs leave the top edge
+toward the pre-PA and the outputs and peaking pins the bottom edge, all on TopMetal1.
+The bands and spines are sized for 2 mA/um and the output cut arrays for the 20 mA
+peak of the swing. In the extraction each PA gate carries 39.3 fF (24 fF of it the
+coupling capacitor's bottom plate), against 20 fF that the schematic estimated.
