@@ -999,22 +999,22 @@ estimated wire loads.
    * - Cell
      - Extent (um)
      - Area (um2)
-     - Extracted devices
+     - Extracted MOS
    * - ``tx_core``
      - 239.8 x 171.9
      - 41,054
-     - every finger of the switches and inverters
+     - 144
    * - ``lo_buffer``, placed twice
      - 43.3 x 69.9
      - 3,031
-     - 73
+     - 69
    * - ``pa_driver``
      - 127.1 x 96.6
      - 12,276
      - 124
 
-The extents are what the scripts print, and the areas are signoff's figures in
-``make check`` on commit 90f9d89.
+The extents are what the scripts print, and the areas and the extracted MOS, one for
+each finger, are from signoff's extractions in ``make check`` on commit 90f9d89.
 
 Floorplan
 ~~~~~~~~~
