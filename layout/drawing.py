@@ -136,6 +136,20 @@ def snap(x, grid=0.005):
     return round(x / grid) * grid
 
 
+def gate_bar(draw, poly_left, poly_right, active):
+    """Joins the gate fingers on a poly bar over the active's top edge, up to a Metal2 bar; returns the
+    Metal2 bar."""
+    top = active.top
+    draw.box("GatPoly", poly_left, top + 0.18, poly_right, top + 0.52)
+    draw.cuts("Cont", poly_left, top + 0.27, poly_right, top + 0.43, 0.16, 0.2, 0.07, 0.0)
+    bar_left = min(poly_left, active.center().x - 0.3)
+    bar_right = max(poly_right, active.center().x + 0.3)
+    draw.box("Metal1", bar_left, top + 0.22, bar_right, top + 0.81)
+    draw.box("Metal2", bar_left, top + 0.52, bar_right, top + 0.81)
+    draw.cuts("Via1", bar_left, top + 0.52, bar_right, top + 0.81, 0.19, 0.29, 0.05, 0.05)
+    return pya.DBox(bar_left, top + 0.52, bar_right, top + 0.81)
+
+
 class Transistor:
     """A PCell MOS with its fingers strapped. Even strips join on Metal3 bands to the left
     spine and odd strips to the right spine, and the gates on a poly bar over the top edge
@@ -180,14 +194,7 @@ class Transistor:
         # gate bar
         poly_left = min(poly[0].left, poly[0].center().x - 0.2)
         poly_right = max(poly[-1].right, poly[-1].center().x + 0.2)
-        draw.box("GatPoly", poly_left, top + 0.18, poly_right, top + 0.52)
-        draw.cuts("Cont", poly_left, top + 0.27, poly_right, top + 0.43, 0.16, 0.2, 0.07, 0.0)
-        bar_left = min(poly_left, active.center().x - 0.3)
-        bar_right = max(poly_right, active.center().x + 0.3)
-        draw.box("Metal1", bar_left, top + 0.22, bar_right, top + 0.81)
-        draw.box("Metal2", bar_left, top + 0.52, bar_right, top + 0.81)
-        draw.cuts("Via1", bar_left, top + 0.52, bar_right, top + 0.81, 0.19, 0.29, 0.05, 0.05)
-        self.gate = pya.DBox(bar_left, top + 0.52, bar_right, top + 0.81)
+        self.gate = gate_bar(draw, poly_left, poly_right, active)
 
 
 def active_width(draw, model, parameters):
@@ -326,14 +333,7 @@ class ShortTransistor:
         draw.via("Metal1", "Metal3", right[0], bottom, right[1], top)
 
         # gate bar
-        poly_left, poly_right = poly.center().x - 0.2, poly.center().x + 0.2
-        draw.box("GatPoly", poly_left, top + 0.18, poly_right, top + 0.52)
-        draw.cuts("Cont", poly_left, top + 0.27, poly_right, top + 0.43, 0.16, 0.2, 0.07, 0.0)
-        bar_left, bar_right = active.center().x - 0.3, active.center().x + 0.3
-        draw.box("Metal1", bar_left, top + 0.22, bar_right, top + 0.81)
-        draw.box("Metal2", bar_left, top + 0.52, bar_right, top + 0.81)
-        draw.cuts("Via1", bar_left, top + 0.52, bar_right, top + 0.81, 0.19, 0.29, 0.05, 0.05)
-        self.gate = pya.DBox(bar_left, top + 0.52, bar_right, top + 0.81)
+        self.gate = gate_bar(draw, poly.center().x - 0.2, poly.center().x + 0.2, active)
 
 
 # power wiring
@@ -414,14 +414,7 @@ class Narrow:
 
         # gate bar
         poly_left, poly_right = min(poly.left, poly.center().x - 0.2), max(poly.right, poly.center().x + 0.2)
-        draw.box("GatPoly", poly_left, top + 0.18, poly_right, top + 0.52)
-        draw.cuts("Cont", poly_left, top + 0.27, poly_right, top + 0.43, 0.16, 0.2, 0.07, 0.0)
-        bar_left = min(poly_left, active.center().x - 0.3)
-        bar_right = max(poly_right, active.center().x + 0.3)
-        draw.box("Metal1", bar_left, top + 0.22, bar_right, top + 0.81)
-        draw.box("Metal2", bar_left, top + 0.52, bar_right, top + 0.81)
-        draw.cuts("Via1", bar_left, top + 0.52, bar_right, top + 0.81, 0.19, 0.29, 0.05, 0.05)
-        self.gate = pya.DBox(bar_left, top + 0.52, bar_right, top + 0.81)
+        self.gate = gate_bar(draw, poly_left, poly_right, active)
 
 
 def narrow_row(draw, x, y, entries, clearance=0.4):
