@@ -272,6 +272,18 @@ def picture(gds, png, width=800, height=580):
     view.save_image(str(png), width, height)
 
 
+def draw_cell(name, build, png=None):
+    """Draws one block with build(layout), which returns its top cell and extent, into
+    build/layout/NAME.gds, and its picture into png when klayout is given -rd png=PATH."""
+    layout = new_layout()
+    _, (width, height) = build(layout)
+    gds = ROOT / "build" / "layout" / f"{name}.gds"
+    write(layout, gds)
+    print(f"{name}: {width:.1f} um by {height:.1f} um, written to {gds.relative_to(ROOT)}")
+    if png:
+        picture(gds, ROOT / png)
+
+
 # symmetric layout
 
 def insert(draw, cell, x, y, mirror_x=False, mirror_y=False):

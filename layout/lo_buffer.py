@@ -7,10 +7,9 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import (ROOT, Drawing, Schematic, ShortTransistor, Transistor, active_width, find, insert,  # noqa: E402
-                     new_layout, part, picture, resistor, row, snap, tap, twisted_pair, value, write)
+from drawing import (Drawing, ROOT, Schematic, ShortTransistor, Transistor, active_width, draw_cell, find,  # noqa: E402
+                     insert, part, resistor, row, snap, tap, twisted_pair, value)
 
-GDS = ROOT / "build" / "layout" / "lo_buffer.gds"
 DEVICES = Schematic(ROOT / "netlist" / "lo_buffer.spice").flatten("lo_buffer")
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
@@ -325,14 +324,5 @@ def lo_buffer(layout):
     return top, (width, height)
 
 
-def main():
-    layout = new_layout()
-    top, (width, height) = lo_buffer(layout)
-    write(layout, GDS)
-    print(f"lo_buffer: {width:.1f} um by {height:.1f} um, written to {GDS.relative_to(ROOT)}")
-    if globals().get("png"):
-        picture(GDS, ROOT / png)
-
-
 if __name__ == "__main__":
-    main()
+    draw_cell("lo_buffer", lo_buffer, globals().get("png"))

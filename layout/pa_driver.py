@@ -8,11 +8,9 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import (CUTS, METALS, ROOT, Drawing, Schematic, active_width, capacitor, find,  # noqa: E402
-                     narrow_row, new_layout, picture, pieces, resistor, row, snap, stack, tap, turned_resistor,
-                     value, via_depth, write)
+from drawing import (CUTS, Drawing, METALS, ROOT, Schematic, active_width, capacitor, draw_cell, find,  # noqa: E402
+                     narrow_row, pieces, resistor, row, snap, stack, tap, turned_resistor, value, via_depth)
 
-GDS = ROOT / "build" / "layout" / "pa_driver.gds"
 DEVICES = Schematic(ROOT / "netlist" / "pa_driver.spice").flatten("pa_driver")
 
 # currents in mA, and what a um of Metal2 to TopMetal1 and one cut may carry
@@ -341,14 +339,5 @@ def driver(layout):
     return root, (width, height)
 
 
-def main():
-    layout = new_layout()
-    top, (width, height) = driver(layout)
-    write(layout, GDS)
-    print(f"pa_driver: {width:.1f} um by {height:.1f} um, written to {GDS.relative_to(ROOT)}")
-    if globals().get("png"):
-        picture(GDS, ROOT / png)
-
-
 if __name__ == "__main__":
-    main()
+    draw_cell("pa_driver", driver, globals().get("png"))

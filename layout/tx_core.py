@@ -7,10 +7,9 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import (ROOT, Drawing, Schematic, active_width, capacitor, find, new_layout, picture,  # noqa: E402
-                     resistor, row, snap, tap, value, write)
+from drawing import (Drawing, ROOT, Schematic, active_width, capacitor, draw_cell, find, resistor, row,  # noqa: E402
+                     snap, tap, value)
 
-GDS = ROOT / "build" / "layout" / "tx_core.gds"
 SCHEMATIC = Schematic(ROOT / "netlist" / "tx_core.spice")
 SIZES = SCHEMATIC.sizes
 flatten = SCHEMATIC.flatten
@@ -382,14 +381,5 @@ def core(layout):
     return top, (right, band_top)
 
 
-def main():
-    layout = new_layout()
-    top, (width, height) = core(layout)
-    write(layout, GDS)
-    print(f"tx_core: {width:.1f} um by {height:.1f} um, written to {GDS.relative_to(ROOT)}")
-    if globals().get("png"):
-        picture(GDS, ROOT / png)
-
-
 if __name__ == "__main__":
-    main()
+    draw_cell("tx_core", core, globals().get("png"))
