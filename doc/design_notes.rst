@@ -437,3 +437,16 @@ chose 2.6 nH of LO peaking and 1.4 nH at the PA output, which gave -5.72 dB at s
 13.78 dB at tt and 13.05 dB at fast, and a receive input 1 dB point of -5.51 dBm at
 fast. A 2.2 nH PA input inductor, and the mixer wires taken out, each moved the 6 GHz
 point by less than 0.1 dB (-6.57 dB each).
+
+PA headroom probe lost with the PA's extraction
+-----------------------------------------------
+
+With the PA driver's layout key in, the ``compression`` and ``held_chain`` benches
+stopped with no such device, because they read the bottom device's Vdsat from
+``@n.xdut.xpa.xm1p.nsg13_lv_nmos[vdss]`` and the extraction writes every finger as a
+device of its own with a new name. The benches now read Vdsat on a one-finger replica
+of the bottom device (10 um by 0.13 um, the size of one of its fingers) whose gate and
+drain are held at the nets gate_p and mid_p, which keep their names in the extraction.
+On the schematic the replica read the same as the device itself (215.37 mV at tt). The
+replica sits outside the IP and loads nothing, and it must follow any change of the
+bottom device's finger width or length.
