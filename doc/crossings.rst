@@ -194,11 +194,58 @@ figures would then mix two designs. ``python3 bench/crossings.py --collect`` reb
 tables from the logs without simulating. The run below (80 runs, ``--jobs 5``) took
 20.7 minutes of wall time and 96 minutes of CPU time (``/usr/bin/time``).
 
-Results
--------
+Results with the drawn blocks
+-----------------------------
+
+The LO buffers and the PA driver are now drawn, the PA driver is wider, the peaking
+inductors have new values and the top netlist carries the floorplan's wires (Design
+notes, Transmit gain thin at 85 C and low supply, and Capacitance budget of the drawn
+blocks). ``make crossings JOBS=3`` was started on commit 90f9d89 and stopped once every
+``gain_2g`` run and the ``compression`` runs at ``tt`` and ``fast`` had finished, because
+the extracted blocks made each ``compression`` run take about 14 minutes beside the
+sign-off run on the same machine. The table below is ``build/crossings/table.rst`` as
+``python3 bench/crossings.py --collect --bench gain_2g`` wrote it from those logs. No run
+failed. The block benches and ``compression`` at the other crossings were not run on
+this design, so their tables further down are those of the design before the drawing.
+
+Deck ``bench/tones_2g.sp``, run as ``signoff sim bench/crossings.toml gain_2g --corner RUN``; extracted core, LO buffers and PA driver, the other blocks schematic.
+
+================ =========== ============== ================
+run              ``gain_db`` ``rx_gain_db`` ``rx_image_dbc``
+================ =========== ============== ================
+tt               13.77       -3.089         -82.62
+fast             13.04       -3.778         -73.98
+tt_1v08_m40c_typ 13.34       -2.804         -86.36
+tt_1v08_85c_typ  10.9        -3.387         -80.95
+ss_1v08_m40c_wcs 12.59       -2.688         -89.04
+ss_1v08_85c_wcs  10.09       -3.228         -84.55
+ff_1v08_m40c_bcs 14.13       -2.953         -83.71
+ff_1v08_85c_bcs  11.55       -3.595         -77.59
+ss_1v08_m40c_bcs 12.54       -2.887         -86.75
+ss_1v08_85c_bcs  10.02       -3.435         -81.11
+ff_1v08_m40c_wcs 13.52       -2.82          -84.28
+ff_1v08_85c_wcs  11          -3.495         -79.46
+sf_1v08_m40c_typ 13.17       -2.778         -87.68
+sf_1v08_85c_typ  10.78       -3.326         -82.03
+fs_1v08_m40c_typ 13.56       -2.827         -85.2
+fs_1v08_85c_typ  10.99       -3.446         -79.82
+================ =========== ============== ================
+
+The chain's gain holds at least 8 dB at every crossing. The worst is still
+``ss_1v08_85c_bcs``, slow MOS at 85 C with best-case passives, now at 10.02 dB against
+8.49 dB before, with every block but the bias tree and the receive mixer extracted and
+the wires between blocks in. Hot costs the chain 2.4 dB at typical MOS, as before
+(13.34 dB at -40 C against 10.90 dB at 85 C). The receive gain lies between -2.69 and
+-3.78 dB and its image without mismatch below -73 dBc at every crossing. The two
+``compression`` runs gave 1 dB points of 0.09 dBm at ``tt`` and 0.86 dBm at ``fast``,
+with 261 and 386 mV of PA headroom.
+
+Results before the blocks were drawn
+------------------------------------
 
 The tables below are ``build/crossings/table.rst`` as ``bench/crossings.py`` wrote it
-from the logs of one ``make crossings`` run on commit d9b699e (split-gate pre-PA with
+from the logs of one ``make crossings`` run on commit d9b699e, before the LO buffers and
+the PA driver were drawn (split-gate pre-PA with
 the stacked sink, the receive mixer on the LO lines, core drawn and extracted), with the
 inputs unchanged from start to end. Every figure names its run in the first column and
 its deck, command and source above its table. No run failed.
