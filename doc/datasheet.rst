@@ -590,9 +590,12 @@ Crossings
 ~~~~~~~~~
 
 The chain's gain and compression, transmit and receive, were also run once at the
-crossings of the specification's ranges (Crossings, Results), outside CI, by
-``make crossings`` on commit d9b699e with the core drawn and extracted and the receive
-mixer on the LO lines. Every crossing is at 1.08 V, because the gain is shortest there.
+crossings of the specification's ranges, outside CI, by ``make crossings``. Every
+crossing is at 1.08 V, because the gain is shortest there. The gain rows come from the
+run on commit 90f9d89 with the core, the LO buffers and the PA driver extracted (Crossings,
+Results with the drawn blocks). The compression rows come from the run on commit d9b699e,
+before those blocks were drawn and the PA widened (Crossings, Results before the blocks
+were drawn), because the later run was stopped after its ``gain_2g`` runs.
 
 .. list-table::
    :header-rows: 1
@@ -604,9 +607,9 @@ mixer on the LO lines. Every crossing is at 1.08 V, because the gain is shortest
      - At
      - Unit
    * - Conversion gain, 2 GHz LO
-     - 8.49
+     - 10.02
      - ss, 85 C, best-case passives
-     - 13.01
+     - 14.13
      - ff, -40 C, best-case passives
      - dB
    * - Output 1 dB compression, 2 GHz LO
@@ -622,9 +625,9 @@ mixer on the LO lines. Every crossing is at 1.08 V, because the gain is shortest
      - fast corner
      - mV
    * - Receive gain, 2 GHz LO
-     - -3.84
+     - -3.78
      - fast corner
-     - -2.73
+     - -2.69
      - slow corner
      - dB
    * - Receive input 1 dB compression, 2 GHz LO
@@ -634,8 +637,8 @@ mixer on the LO lines. Every crossing is at 1.08 V, because the gain is shortest
      - sf, -40 C, typical passives
      - dBm
 
-The hot end costs the most gain. At typical MOS the chain gives 12.23 dB at -40 C and
-9.80 dB at 85 C, both at 1.08 V.
+The hot end costs the most gain. At typical MOS the chain gives 13.34 dB at -40 C and
+10.90 dB at 85 C, both at 1.08 V.
 
 Gain against LO frequency
 -------------------------
