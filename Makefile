@@ -35,13 +35,27 @@ flow:
 sequencer-cells:
 	$(PYTHON) flow/sequencer_cells.py build/rtl/wake_sequencer_cells.spice
 
+# The configurations run side by side, because the drawn blocks' own are short and
+# would otherwise wait for the whole chain's. Each log is printed whole once all end.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: rtl layout sequencer-cells
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.exit ) & \
+	done; wait; \
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.exit 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed" >&2; status=1; }; \
+	done; \
+	exit $$status
 
 check: test signoff
 
