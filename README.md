@@ -18,50 +18,50 @@ The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They d
 
 ## Results
 
-The figures below come from one run of `.ci/run` on commit 84748b4, in a fresh clone with an empty HOME, which runs `make check` (`signoff run` on `signoff/tx_core.toml`, then on `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). Both configurations ended with SIGNOFF PASS. The mixer and pre-PA are the extracted core (capacitance only) in every chain run, and the LO buffers, bias tree, receive mixer, PA driver and inductors are schematic transistors. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit, wake-up and receive settling runs, and as its synthesized kit cells in the power-down run. The model rows come from the model, built at each corner from block runs with the core extracted. Every transmit row is held with the receive mixer on the LO lines and its input terminated.
+The figures below come from one run of `make check` on commit 90f9d89 (`signoff run` on `signoff/lo_buffer.toml`, `signoff/pa_driver.toml`, `signoff/tx_core.toml` and `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). All four configurations ended with SIGNOFF PASS. The core, the LO buffers and the PA driver are their extractions (capacitance only) in every chain run, with the floorplan's wires between blocks, and the bias tree, receive mixer and inductors are schematic transistors and lumped models. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit, wake-up and receive settling runs, and as its synthesized kit cells in the power-down run. The model rows come from the model, built at each corner from block runs with the drawn blocks extracted. Every transmit row is held with the receive mixer on the LO lines and its input terminated.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| conversion gain, 2 GHz LO, 200 MHz baseband (dB) | at least 8 | 12.91 | 11.36 | 12.19 | met |
-| conversion gain with the corner taken to 85 C (dB), own row | at least 8 | 11.47 | 8.89 | 12.19 | met |
-| gain at 0.1 GHz less gain at 2 GHz (dB) | -6 to 6 | 1.43 | 3.21 | 0.11 | met |
-| gain at 5 GHz less gain at 2 GHz (dB) | -6 to 6 | -0.77 | -3.08 | -0.56 | met |
-| output 1 dB compression, 2 GHz LO (dBm) | at least -4 | -0.36 | -1.84 | 0.12 | met |
-| PA bottom device, Vds less Vdsat at the operating point (mV), own row | at least 50 | 216 | 79 | 349 | met |
-| unwanted sideband, worst of 30 mismatch samples (dBc) | at most -28 | -40.1 | | | met |
-| envelope within 1 dB after enable, with the sequencer (ns) | at most 150 | 95.3 | 93.2 | 90.5 | met |
-| power-down current (uA), with the synthesized sequencer | at most 5 | | | 2.76 | met |
-| active power, 5 GHz LO (mW) | at most 64 | 57.7 | | | met |
-| whole chain with the sequencer, gain at 1 GHz LO (dB) | at least 8 | 15.26 | 14.35 | 14.10 | met |
+| conversion gain, 2 GHz LO, 200 MHz baseband (dB) | at least 8 | 13.77 | 12.59 | 13.04 | met |
+| conversion gain with the corner taken to 85 C (dB), own row | at least 8 | 12.33 | 10.09 | 13.04 | met |
+| gain at 0.1 GHz less gain at 2 GHz (dB) | -6 to 6 | 1.70 | 3.33 | 0.37 | met |
+| gain at 5 GHz less gain at 2 GHz (dB) | -6 to 6 | -0.99 | -3.62 | -0.50 | met |
+| output 1 dB compression, 2 GHz LO (dBm) | at least -4 | 0.09 | -1.11 | 0.86 | met |
+| PA bottom device, Vds less Vdsat at the operating point (mV), own row | at least 50 | 261 | 127 | 386 | met |
+| unwanted sideband, worst of 30 mismatch samples (dBc) | at most -28 | -38.5 |  |  | met |
+| envelope within 1 dB after enable, with the sequencer (ns) | at most 150 | 94.2 | 95.8 | 88.1 | met |
+| power-down current (uA), with the synthesized sequencer | at most 5 |  |  | 2.82 | met |
+| active power, 5 GHz LO (mW) | at most 64 | 57.5 |  |  | met |
+| whole chain with the sequencer, gain at 1 GHz LO (dB) | at least 8 | 16.12 | 15.47 | 15.02 | met |
 | enable to ready, enable 1 ns after a rising clk edge (ns), own row | 118 to 121 | 119.2 | 119.2 | 119.1 | met |
-| pre-PA loop phase margin (degrees) | at least 45 | 115.2 | 117.2 | 115.1 | met |
-| pre-PA start-up from either rail (ns) | at most 150 | 57.0 | 65.0 | 48.8 | met |
-| LO feedthrough, worst of 30 samples (dBc), stretch | at most -35 | -27.3 | | | open |
-| gain at 6 GHz less gain at 2 GHz (dB), stretch | -6 to 6 | -0.65 | -4.91 | 0.19 | met |
-| model gain at 2 GHz against the transistors, magnitude of the difference (dB) | at most 1 | 0.26 | 0.59 | 0.11 | met |
-| model gain at 2 GHz (dB), own row | at least 8 | 13.17 | 11.94 | 12.08 | met |
-| sequencer testbench around the model, failures | 0 | 0 | | | met |
-| sequencer outputs unknown after reset | 0 | 0 | | | met |
-| sequencer routing violations in the stock flow | 0 | 0 | | | met |
+| pre-PA loop phase margin (degrees) | at least 45 | 114.4 | 116.6 | 114.2 | met |
+| pre-PA start-up from either rail (ns) | at most 150 | 57.1 | 65.0 | 48.8 | met |
+| LO feedthrough, worst of 30 samples (dBc), stretch | at most -35 | -33.0 | | | open |
+| gain at 6 GHz less gain at 2 GHz (dB), stretch | -6 to 6 | -1.83 | -5.70 | -1.89 | met |
+| model gain at 2 GHz against the transistors, magnitude of the difference (dB) | at most 1 | 0.22 | 0.44 | 0.07 | met |
+| model gain at 2 GHz (dB), own row | at least 8 | 13.99 | 13.03 | 12.97 | met |
+| sequencer testbench around the model, failures | 0 | 0 |  |  | met |
+| sequencer outputs unknown after reset | 0 | 0 |  |  | met |
+| sequencer routing violations in the stock flow | 0 | 0 |  |  | met |
 | sequencer worst slack at slow and at fast, 5 % derate (ns) | at least 0 | | 0.327 | 0.136 | met |
 
 The receive rows are the project's own; the specification locks none. Receive gain is the differential amplitude of one baseband pair at f_BB over the differential open-circuit amplitude of the receive source behind its 50 ohm resistors, with the input at f_LO + f_BB, and the image is the component of rx_i + j rx_q at -f_BB. The gain, image, flatness and compression rows come from the transmit decks in the sensing mode, with both paths running.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| receive gain, 2 GHz LO, 200 MHz baseband (dB) | at least -6 | -3.07 | -2.73 | -3.84 | met |
-| receive gain at 0.1 GHz less that at 2 GHz (dB) | -6 to 6 | 0.07 | -0.10 | 0.56 | met |
-| receive gain at 5 GHz less that at 2 GHz (dB) | -6 to 6 | -0.98 | -0.85 | -1.40 | met |
-| receive image without mismatch at 2 GHz (dBc) | at most -40 | -83.1 | -90.5 | -75.2 | met |
-| receive image without mismatch at 0.1 GHz (dBc) | at most -40 | -120.0 | -118.1 | -109.7 | met |
-| receive image without mismatch at 5 GHz (dBc) | at most -40 | -65.2 | -69.5 | -59.8 | met |
-| receive image, worst of 30 mismatch samples (dBc) | at most -28 | -32.4 | | | met |
-| receive input 1 dB compression, available power (dBm), aim -4 | at least -10 | -4.61 | -3.90 | -5.78 | met |
-| receive noise figure, DSB estimate from .noise with the quarter-0 switches held on (dB) | at most 10 | 6.66 | 4.84 | 8.74 | met |
-| sensing loopback through a 100 ohm 20 dB T-pad (dB) | at least -12 | -3.69 | -4.90 | -5.33 | met |
-| receive-only power, 5 GHz LO (mW) | at most 20 | 15.85 | | | met |
-| receive baseband within 1 dB after enable, rx_only high (ns) | at most 150 | 42.2 | 42.8 | 41.8 | met |
-| power-down current with rx_only high (uA) | at most 5 | | | 2.76 | met |
+| receive gain, 2 GHz LO, 200 MHz baseband (dB) | at least -6 | -3.09 | -2.69 | -3.78 | met |
+| receive gain at 0.1 GHz less that at 2 GHz (dB) | -6 to 6 | 0.08 | -0.14 | 0.51 | met |
+| receive gain at 5 GHz less that at 2 GHz (dB) | -6 to 6 | -0.94 | -0.79 | -1.21 | met |
+| receive image without mismatch at 2 GHz (dBc) | at most -40 | -82.6 | -89.0 | -74.0 | met |
+| receive image without mismatch at 0.1 GHz (dBc) | at most -40 | -113.1 | -115.5 | -106.2 | met |
+| receive image without mismatch at 5 GHz (dBc) | at most -40 | -63.6 | -68.3 | -59.6 | met |
+| receive image, worst of 30 mismatch samples (dBc) | at most -28 | -33.8 |  |  | met |
+| receive input 1 dB compression, available power (dBm), aim -4 | at least -10 | -4.41 | -3.55 | -5.51 | met |
+| receive noise figure, DSB estimate from .noise with the quarter-0 switches held on (dB) | at most 10 | 6.80 | 4.90 | 8.75 | met |
+| sensing loopback through a 100 ohm 20 dB T-pad (dB) | at least -12 | -2.21 | -3.35 | -3.78 | met |
+| receive-only power, 5 GHz LO (mW) | at most 20 | 15.95 |  |  | met |
+| receive baseband within 1 dB after enable, rx_only high (ns) | at most 150 | 42.0 | 42.6 | 41.6 | met |
+| power-down current with rx_only high (uA) | at most 5 |  |  | 3.15 | met |
 
 `signoff/tx_core.toml` holds the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Five planted faults were caught: `en_via_left_out` (a via left out of the layout) fails LVS, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench, and `rx_gate_slip` (one receive switch gate on the wrong Q line) fails the receive image row without mismatch. The sideband, LO feedthrough and receive image rows are held at typical over 30 fixed-seed mismatch samples, the power-down rows at fast and the power rows at typical. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
 
