@@ -265,14 +265,15 @@ With I = A cos(2 pi f_BB t) and Q = A sin(2 pi f_BB t), the upper sideband is wa
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``.ci/run`` on commit 84748b4, in a fresh clone
-with an empty HOME, which runs ``make check`` (``signoff run`` on ``signoff/tx_core.toml``, then on
-``signoff/upconverter.toml``). The corners are typical (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, worst-case resistors and capacitors) and fast (ff, 1.32 V, 85 C,
-best-case resistors and capacitors). In every chain run the mixer and pre-PA are the
-extracted core (capacitance only), the LO buffers, bias tree, receive mixer and PA
-driver are schematic transistors, and the inductors are lumped models. The receive mixer
-is on the LO lines in every run, with its input terminated. Min and max are taken over the three corners, with
+The figures below come from one run of ``make check`` on commit 90f9d89, which runs
+``signoff run`` on ``signoff/lo_buffer.toml``, ``signoff/pa_driver.toml``,
+``signoff/tx_core.toml`` and ``signoff/upconverter.toml``. The corners are typical (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case resistors and capacitors) and fast (ff,
+1.32 V, 85 C, best-case resistors and capacitors). In every chain run the core, the LO
+buffers and the PA driver are their extractions (capacitance only) with the floorplan's
+wires between blocks, the bias tree and receive mixer are schematic transistors, and the
+inductors are lumped models. The receive mixer is on the LO lines in every run, with its
+input terminated. Min and max are taken over the three corners, with
 the corner that sets them in parentheses, and typ is the typical corner. Rows marked
 "project" are the project's own, and every other limit is the specification's.
 
@@ -288,64 +289,64 @@ the corner that sets them in parentheses, and typ is the typical corner. Rows ma
      - Unit
      - Note
    * - Conversion gain, 2 GHz LO, 200 MHz baseband
-     - 11.36 (slow)
-     - 12.91
-     - 12.91 (tt)
+     - 12.59 (slow)
+     - 13.77
+     - 13.77 (tt)
      - at least 8
      - dB
      -
    * - Conversion gain, 2 GHz LO, each corner at 85 C (project)
-     - 8.89 (slow)
-     - 11.47
-     - 12.19 (fast)
+     - 10.09 (slow)
+     - 12.33
+     - 13.04 (fast)
      - at least 8
      - dB
      -
    * - Gain at 0.1 GHz LO (10 MHz baseband) less gain at 2 GHz
-     - 0.11 (fast)
-     - 1.43
-     - 3.21 (slow)
+     - 0.37 (fast)
+     - 1.70
+     - 3.33 (slow)
      - -6 to 6
      - dB
      -
    * - Gain at 5 GHz LO (200 MHz baseband) less gain at 2 GHz
-     - -3.08 (slow)
-     - -0.77
-     - -0.56 (fast)
+     - -3.62 (slow)
+     - -0.99
+     - -0.50 (fast)
      - -6 to 6
      - dB
      -
    * - Gain at 6 GHz LO less gain at 2 GHz, stretch
-     - -4.91 (slow)
-     - -0.65
-     - 0.19 (fast)
+     - -5.70 (slow)
+     - -1.83
+     - -1.83 (tt)
      - -6 to 6
      - dB
      -
    * - Output 1 dB compression, 2 GHz LO
-     - -1.84 (slow)
-     - -0.36
-     - 0.12 (fast)
+     - -1.11 (slow)
+     - 0.09
+     - 0.86 (fast)
      - at least -4
      - dBm
      - a
    * - PA bottom device, Vds less Vdsat at the operating point (project)
-     - 79 (slow)
-     - 216
-     - 349 (fast)
+     - 127 (slow)
+     - 261
+     - 386 (fast)
      - at least 50
      - mV
      -
    * - Unwanted sideband, 2 GHz LO, worst of 30 mismatch samples
      -
-     - -40.1
+     - -38.5
      -
      - at most -28
      - dBc
      - a, b
    * - LO feedthrough, 2 GHz LO, worst of 30 mismatch samples, stretch
      -
-     - -27.3
+     - -33.0
      -
      - at most -35
      - dBc
@@ -359,22 +360,22 @@ the corner that sets them in parentheses, and typ is the typical corner. Rows ma
      - i
    * - LO feedthrough, 2 GHz LO, without mismatch
      -
-     - -64.0
+     - -63.3
      -
      -
      - dBc
      - i
    * - Output envelope within 1 dB after enable, 1 GHz LO, 20 MHz baseband
-     - 90.5 (fast)
-     - 95.3
-     - 95.3 (tt)
+     - 88.1 (fast)
+     - 94.2
+     - 95.8 (slow)
      - at most 150
      - ns
      - d
    * - Whole chain with the sequencer, gain at 1 GHz LO, 20 MHz baseband
-     - 14.10 (fast)
-     - 15.26
-     - 15.26 (tt)
+     - 15.02 (fast)
+     - 16.12
+     - 16.12 (tt)
      - at least 8
      - dB
      - d
@@ -388,42 +389,42 @@ the corner that sets them in parentheses, and typ is the typical corner. Rows ma
    * - Power-down supply current, fast corner
      -
      -
-     - 2.76
+     - 2.82
      - at most 5
      - uA
      - f
    * - Active power, 5 GHz LO, small-signal baseband, typical corner
      -
-     - 57.7
+     - 57.5
      -
      - at most 64
      - mW
      -
    * - Pre-PA loop phase margin
-     - 115.1 (fast)
-     - 115.2
-     - 117.2 (slow)
+     - 114.2 (fast)
+     - 114.4
+     - 116.6 (slow)
      - at least 45
      - degrees
      - g
    * - Pre-PA start-up from either rail
      - 48.8 (fast)
-     - 57.0
+     - 57.1
      - 65.0 (slow)
      - at most 150
      - ns
      -
    * - Model gain at 2 GHz LO against the transistors, magnitude
-     - 0.11 (fast)
-     - 0.26
-     - 0.59 (slow)
+     - 0.07 (fast)
+     - 0.22
+     - 0.44 (slow)
      - at most 1
      - dB
      - h
    * - Model gain at 2 GHz LO (project)
-     - 11.94 (slow)
-     - 13.17
-     - 13.17 (tt)
+     - 12.97 (fast)
+     - 13.99
+     - 13.99 (tt)
      - at least 8
      - dB
      - h
@@ -435,9 +436,9 @@ a. The specification holds these rows on schematic transistors. They run here wi
 b. Held at the typical corner over 30 fixed-seed samples of the PDK's mismatch models,
    untrimmed.
 c. Not met. The worst sample is set by the channel-length mismatch of the mixer switches
-   (Design notes, LO feedthrough under mismatch). Five of the 30 samples lie above
-   -35 dBc. Adding the receive mixer's devices changed the order in which the samples
-   are drawn, and the worst sample moved from -29.8 dBc.
+   (Design notes, LO feedthrough under mismatch). Four of the 30 samples lie above
+   -35 dBc. The extracted LO buffers and PA driver change the order in which the
+   samples are drawn, and the worst sample moved from -27.3 dBc.
 d. The whole chain with the sequencer in ``d_cosim`` (Icarus), enable at 20 ns.
 e. Read from the ``wakeup`` bench, which runs the sequencer and its PDK buffers alone
    with the clock and enable of the transmit bench.
@@ -448,9 +449,10 @@ g. The loop-gain bench builds the pre-PA from its schematic pieces, with the mix
 h. From the ``model`` bench of the run above, which builds the model from block runs
    and runs the chain's transistors at 2 GHz in the same command. See Model.
 i. The systematic part of the two mismatch rows, from ``signoff sim
-   signoff/upconverter.toml sideband --corner tt --samples 0`` on commit 2bd0757 (core
-   extracted), which also gives -83.1 dBc of receive image. These rows are not in the
-   run above and have no limit of their own.
+   signoff/upconverter.toml sideband --corner tt --samples 0`` on commit b379aad (the
+   circuit of the run above, core, LO buffers and PA driver extracted), which also gives
+   -82.6 dBc of receive image. These rows are not in the run above and have no limit of
+   their own.
 
 Receive path
 ~~~~~~~~~~~~
@@ -475,93 +477,93 @@ f_LO + f_BB. The image is the component of rx_i + j rx_q at -f_BB.
      - Unit
      - Note
    * - Receive gain, 2 GHz LO, 200 MHz baseband
-     - -3.84 (fast)
-     - -3.07
-     - -2.73 (slow)
+     - -3.78 (fast)
+     - -3.09
+     - -2.69 (slow)
      - at least -6
      - dB
      -
    * - Receive gain at 0.1 GHz LO (10 MHz baseband) less that at 2 GHz
-     - -0.10 (slow)
-     - 0.07
-     - 0.56 (fast)
+     - -0.14 (slow)
+     - 0.08
+     - 0.51 (fast)
      - -6 to 6
      - dB
      -
    * - Receive gain at 5 GHz LO less that at 2 GHz
-     - -1.40 (fast)
-     - -0.98
-     - -0.85 (slow)
+     - -1.21 (fast)
+     - -0.94
+     - -0.79 (slow)
      - -6 to 6
      - dB
      -
    * - Receive image, 2 GHz LO, without mismatch
-     - -90.5 (slow)
-     - -83.1
-     - -75.2 (fast)
+     - -89.0 (slow)
+     - -82.6
+     - -74.0 (fast)
      - at most -40
      - dBc
      -
    * - Receive image, 0.1 GHz LO (10 MHz baseband), without mismatch
-     - -120.0 (tt)
-     - -120.0
-     - -109.7 (fast)
+     - -115.5 (slow)
+     - -113.1
+     - -106.2 (fast)
      - at most -40
      - dBc
      - n
    * - Receive image, 5 GHz LO, without mismatch
-     - -69.5 (slow)
-     - -65.2
-     - -59.8 (fast)
+     - -68.3 (slow)
+     - -63.6
+     - -59.6 (fast)
      - at most -40
      - dBc
      - n
    * - Receive image, 2 GHz LO, worst of 30 mismatch samples
      -
-     - -32.4
+     - -33.8
      -
      - at most -28
      - dBc
      - b
    * - Receive input 1 dB compression, 2 GHz LO, available source power
-     - -5.78 (fast)
-     - -4.61
-     - -3.90 (slow)
+     - -5.51 (fast)
+     - -4.41
+     - -3.55 (slow)
      - at least -10
      - dBm
      - j
    * - Receive noise figure, double sideband, estimate
-     - 4.84 (slow)
-     - 6.66
-     - 8.74 (fast)
+     - 4.90 (slow)
+     - 6.80
+     - 8.75 (fast)
      - at most 10
      - dB
      - k
    * - Sensing loopback through a 20 dB T-pad, receive baseband over transmit baseband
-     - -5.33 (fast)
-     - -3.69
-     - -3.69 (tt)
+     - -3.78 (fast)
+     - -2.21
+     - -2.21 (tt)
      - at least -12
      - dB
      - l
    * - Receive-only power, 5 GHz LO
      -
-     - 15.85
+     - 15.95
      -
      - at most 20
      - mW
      -
    * - Receive baseband within 1 dB after enable, rx_only high
-     - 41.8 (fast)
-     - 42.2
-     - 42.8 (slow)
+     - 41.6 (fast)
+     - 42.0
+     - 42.6 (slow)
      - at most 150
      - ns
      - m
    * - Power-down supply current with rx_only high, fast corner
      -
      -
-     - 2.76
+     - 3.15
      - at most 5
      - uA
      - f
