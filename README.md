@@ -63,11 +63,11 @@ The receive rows are the project's own; the specification locks none. Receive ga
 | receive baseband within 1 dB after enable, rx_only high (ns) | at most 150 | 42.0 | 42.6 | 41.6 | met |
 | power-down current with rx_only high (uA) | at most 5 |  |  | 3.15 | met |
 
-`signoff/tx_core.toml` holds the kit's DRC and LVS of the drawn core, and the conversion gain at every corner on its extraction, the same figures as the first row. Five planted faults were caught: `en_via_left_out` (a via left out of the layout) fails LVS, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench, and `rx_gate_slip` (one receive switch gate on the wrong Q line) fails the receive image row without mismatch. The sideband, LO feedthrough and receive image rows are held at typical over 30 fixed-seed mismatch samples, the power-down rows at fast and the power rows at typical. The specification holds the compression and sideband rows on schematic transistors, and they run here with the core extracted, which is the stricter case. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
+`signoff/tx_core.toml`, `signoff/lo_buffer.toml` and `signoff/pa_driver.toml` each hold the kit's DRC and LVS of one drawn block, and the conversion gain at every corner on the chain with that block extracted (the worst corner, slow, gave 13.02 dB for the core, 13.25 dB for the LO buffer and 13.38 dB for the PA driver in the same run, with the other blocks as schematics without wire loads). Five planted faults were caught: `en_via_left_out` (a via left out of the layout) fails LVS, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench, and `rx_gate_slip` (one receive switch gate on the wrong Q line) fails the receive image row without mismatch. The sideband, LO feedthrough and receive image rows are held at typical over 30 fixed-seed mismatch samples, the power-down rows at fast and the power rows at typical. The specification holds the compression and sideband rows on schematic transistors, and they run here with the drawn blocks extracted, which is the stricter case. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
 
 The chain's gain, transmit and receive, was also run once at the crossings of the specification's ranges on the drawn blocks (`make crossings` on commit 90f9d89, stopped after every `gain_2g` run, see the Crossings document in doc). The transmit gain holds at least 8 dB at every crossing, the lowest being 10.02 dB at ss MOS, 1.08 V and 85 C with best-case passives (8.49 dB before the blocks were drawn and the PA widened), and the receive gain holds its row at every crossing. The compression and block benches at the crossings were last run before the drawing (commit d9b699e), where they held their rows.
 
-Open items stand in `signoff/pending` with their reason: the LO feedthrough stretch row, the receive common mode's late precharge at slow (Design review, finding 23) and two cases of the sequencer's testbench around its synthesized netlist (finding 24), which is run outside CI. The datasheet has the same figures with the model's curves, the receive gain against LO frequency, the wake-up envelope and the power by block.
+Open items stand in `signoff/pending` with their reason: the receive mixer, which is not drawn yet, the LO feedthrough stretch row, the receive common mode's late precharge at slow (Design review, finding 23) and two cases of the sequencer's testbench around its synthesized netlist (finding 24), which is run outside CI. The datasheet has the same figures with the model's curves, the receive gain against LO frequency, the wake-up envelope and the power by block.
 
 ### Run time
 
