@@ -450,3 +450,32 @@ drain are held at the nets gate_p and mid_p, which keep their names in the extra
 On the schematic the replica read the same as the device itself (215.37 mV at tt). The
 replica sits outside the IP and loads nothing, and it must follow any change of the
 bottom device's finger width or length.
+
+Failures met while drawing the LO buffer and the PA driver
+----------------------------------------------------------
+
+Each of these stopped the layout script, DRC or LVS of ``signoff run`` on the block's
+own configuration, and was fixed in the script before the block landed.
+
+- LVS refused both schematics while they still carried their estimated wire loads,
+  which are ideal capacitors. They were removed once the blocks were drawn, and the
+  wires between blocks moved to the top netlist.
+- The 0.5 um one-finger devices of the enable inverters left no room for a via in
+  the strap bands of the shared transistor drawing. One-finger devices now join their
+  strips to the spines directly (``ShortTransistor`` and ``Narrow`` in
+  ``layout/drawing.py``).
+- Via arrays of one net that overlapped, each centred in its own rectangle, landed on
+  different grids and broke the Via2 and Via3 spacing rules (V2.a, V3.b) in both
+  blocks. Arrays on shared spines and landings now cover the merged area once, or
+  each device cuts only its own half of a shared spine.
+- In the PA driver, bands of a bottom device and a cascode of different finger widths
+  overlapped inside their shared spine, and metal stacked over the merged outline
+  shorted vss to out_p (LVS). Bands are now stacked only between the spines.
+- Drawing.cuts snaps each cut to the 5 nm grid on its own, so two TopVia1 cuts could
+  come out 0.415 um apart (TV1.b). TopVia1 arrays are drawn at 0.44 um.
+- In the LO buffer, widening the gap between the output lines pushed the pair's vss
+  column into the NWell of the small devices and onto the enb spine (a short and NWell
+  errors). The tail row now moves right to clear it.
+- With the PA widened to 200 and 400 um, the script stopped because the output pin's
+  clearance to the axis column was compared as two equal floats. The comparison now has
+  a tolerance.
