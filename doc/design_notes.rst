@@ -465,7 +465,7 @@ own configuration, and was fixed in the script before the block landed.
   strips to the spines directly (``ShortTransistor`` and ``Narrow`` in
   ``layout/drawing.py``).
 - Via arrays of one net that overlapped, each centred in its own rectangle, landed on
-  different grids and broke the Via2 and Via3 spacing rules (V2.a, V3.b) in both
+  different grids and broke the Via2, Via3 and Via4 width and spacing rules in both
   blocks. Arrays on shared spines and landings now cover the merged area once, or
   each device cuts only its own half of a shared spine.
 - In the PA driver, bands of a bottom device and a cascode of different finger widths
