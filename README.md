@@ -18,7 +18,7 @@ The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They d
 
 ## Results
 
-The figures below come from one run of `make check` on commit 90f9d89 (`signoff run` on `signoff/lo_buffer.toml`, `signoff/pa_driver.toml`, `signoff/tx_core.toml` and `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). All four configurations ended with SIGNOFF PASS. The core, the LO buffers and the PA driver are their extractions (capacitance only) in every chain run, with the floorplan's wires between blocks, and the bias tree, receive mixer and inductors are schematic transistors and lumped models. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit, wake-up and receive settling runs, and as its synthesized kit cells in the power-down run. The model rows come from the model, built at each corner from block runs with the drawn blocks extracted. Every transmit row is held with the receive mixer on the LO lines and its input terminated.
+The figures below come from one run of `make check` on commit 90f9d89, and the clean-clone `.ci/run` on commit b379aad gave the same (`signoff run` on `signoff/lo_buffer.toml`, `signoff/pa_driver.toml`, `signoff/tx_core.toml` and `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). All four configurations ended with SIGNOFF PASS. The core, the LO buffers and the PA driver are their extractions (capacitance only) in every chain run, with the floorplan's wires between blocks, and the bias tree, receive mixer and inductors are schematic transistors and lumped models. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit, wake-up and receive settling runs, and as its synthesized kit cells in the power-down run. The model rows come from the model, built at each corner from block runs with the drawn blocks extracted. Every transmit row is held with the receive mixer on the LO lines and its input terminated.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -71,26 +71,26 @@ Open items stand in `signoff/pending` with their reason: the receive mixer, whic
 
 ### Run time
 
-The run took 29.6 minutes of wall time and 166 minutes of CPU time (`/usr/bin/time` around `.ci/run`, on the 8 cores of this machine). Every ngspice run uses one thread, and signoff runs several at once. The minutes below are each bench's runs summed over its corners, read from the start and end times of their run folders under `build/signoff/upconverter`. They are wall minutes of single-thread runs on a loaded machine, so they are close to, and a little above, CPU minutes.
+`.ci/run` on commit b379aad, in a fresh clone with an empty HOME, ended with SIGNOFF PASS on all four configurations and gave every figure of the tables above unchanged. It took 52.6 minutes of wall time and 310 minutes of CPU time (`/usr/bin/time` around `.ci/run`, on the 8 cores of this machine), against 29.6 and 166 minutes before the LO buffers and the PA driver were drawn. This misses the 45 minutes that CI is held to. The extraction writes every finger as a device, so each chain transient now simulates 69 MOS a buffer and 124 in the PA driver instead of 14 and 10, and the chain benches take about twice as long. Every ngspice run uses one thread, the four configurations run side by side, and `make typical` runs beside them on a clean clone. The minutes below are each bench's runs summed over its corners, read from the start and end times of their run folders under `build/signoff/upconverter` in that run. They are wall minutes of single-thread runs on a loaded machine, so they are close to, and a little above, CPU minutes.
 
 | bench | runs | minutes | longest run |
 |---|---|---|---|
-| transmit | 3 | 25.5 | 8.8 (slow) |
-| receive_settle | 3 | 22.6 | 7.8 (slow) |
-| sideband (30 mismatch samples) | 30 | 19.3 | 0.9 |
-| model | 3 | 17.5 | 5.9 (slow) |
-| compression | 3 | 12.8 | 4.7 (slow) |
-| powerdown | 1 | 11.8 | 11.8 (fast) |
-| flatness | 3 | 11.5 | 4.0 (slow) |
-| gain_2g (the corners and the corners at 85 C) | 6 | 3.9 | 0.7 |
-| logic | 1 | 3.6 | 3.6 |
-| loopback | 3 | 2.0 | 0.7 |
-| flow | 1 | 1.4 | 1.4 |
-| power | 1 | 1.0 | 1.0 |
-| startup, wakeup, stability, receive_noise | 12 | 1.1 | 0.3 |
-| planted faults, reruns | 4 | 12.8 | 7.1 (pa_coupling_cap_slip) |
+| transmit | 3 | 52.2 | 17.9 (slow) |
+| sideband (30 mismatch samples) | 30 | 42.0 | 1.6 |
+| receive_settle | 3 | 39.5 | 13.8 (slow) |
+| compression | 3 | 33.0 | 11.7 (slow) |
+| model | 3 | 29.8 | 10.0 (fast) |
+| flatness | 3 | 29.2 | 9.9 (slow) |
+| powerdown | 1 | 16.9 | 16.9 (fast) |
+| gain_2g (the corners and the corners at 85 C) | 6 | 10.3 | 2.2 (slow) |
+| logic | 1 | 4.1 | 4.1 |
+| loopback | 3 | 3.6 | 1.3 (fast) |
+| power | 1 | 2.5 | 2.5 |
+| flow | 1 | 1.5 | 1.5 |
+| startup, wakeup, stability, receive_noise | 12 | 2.2 | 0.5 |
+| planted faults, reruns | 4 | 19.3 | 12.2 (pa_coupling_cap_slip) |
 
-`make typical`, the transmit bench at tt, took 403 s of CPU time on commit d9b699e (Design notes, Transmit bench too slow for the README's main job).
+`make typical` on the clean clone printed 16.12 dB, 94.2 ns of settling and 119.15 ns to ready. On its own it took 5.9 minutes of wall time and 347 s of CPU time on commit 95699e5, before the LO buffers and PA driver were extracted. Before they landed, one `gain_2g` command at tt (tt and tt at 85 C) took 71.5 s of CPU time without the LO buffer's layout key and 104.9 s with it, and 64.2 s without the PA driver's key and 84.0 s with it (at the PA's former 150 and 300 um).
 
 ## Interface
 
