@@ -90,7 +90,7 @@ Open items stand in `signoff/pending` with their reason: the receive mixer, whic
 | startup, wakeup, stability, receive_noise | 12 | 2.2 | 0.5 |
 | planted faults, reruns | 4 | 19.3 | 12.2 (pa_coupling_cap_slip) |
 
-`make typical` on the clean clone printed 16.12 dB, 94.2 ns of settling and 119.15 ns to ready. On its own it took 5.9 minutes of wall time and 347 s of CPU time on commit 95699e5, before the LO buffers and PA driver were extracted. Before they landed, one `gain_2g` command at tt (tt and tt at 85 C) took 71.5 s of CPU time without the LO buffer's layout key and 104.9 s with it, and 64.2 s without the PA driver's key and 84.0 s with it (at the PA's former 150 and 300 um).
+`make typical` on the clean clone printed 16.12 dB, 94.2 ns of settling and 119.15 ns to ready. On its own it took 5.9 minutes of wall time and 347 s of CPU time on commit 0d56f68, before the LO buffers and PA driver were extracted. Before they landed, one `gain_2g` command at tt (tt and tt at 85 C) took 71.5 s of CPU time without the LO buffer's layout key and 104.9 s with it, and 64.2 s without the PA driver's key and 84.0 s with it (at the PA's former 150 and 300 um).
 
 ## Interface
 
