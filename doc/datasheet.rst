@@ -131,7 +131,9 @@ The analog top is the subcircuit ``iq_upconverter`` and the sequencer is the mod
        lags lo_i by 90 degrees.
    * - iref
      - input
-     - 50 uA reference current, sunk by the IP. The pin sits near 0.8 V.
+     - 50 uA reference current, sunk by the IP. The pin sits near 0.8 V. In power-down
+       iref is held at vss, so a reference left on still delivers its 50 uA through the
+       IP. Switch the reference off with enable. The power-down figures count vdd alone.
    * - clk
      - input
      - 50 MHz clock. It may run while the IP is off, because the sequencer gates it.
@@ -352,7 +354,7 @@ the corner that sets them in parentheses, and typ is the typical corner. Rows ma
      -
      - at most -35
      - dBc
-     - b, c
+     - a, b, c
    * - Unwanted sideband, 2 GHz LO, without mismatch
      -
      - -49.5
@@ -433,8 +435,12 @@ the corner that sets them in parentheses, and typ is the typical corner. Rows ma
 
 Notes on the table:
 
-a. The specification holds these rows on schematic transistors. They run here with the
-   core extracted, which is the stricter case.
+a. The specification holds the compression and sideband rows on schematic transistors.
+   They run here, as does the LO feedthrough row, with the drawn blocks extracted, and
+   their figures come from the extracted blocks. That is the stricter case for
+   compression, and the milder case for the sideband and LO feedthrough rows, because
+   the PDK draws one length and width offset for each device instance, so a multi-finger
+   schematic device does not average over its fingers as its extraction does.
 b. Held at the typical corner over 30 fixed-seed samples of the PDK's mismatch models,
    untrimmed.
 c. Not met. The worst sample is set by the channel-length mismatch of the mixer switches
@@ -844,8 +850,9 @@ into iref comes from a supply of its own and is not counted.
 In power-down the IP draws 2.61 uA with rx_only low and 2.91 uA with it high at the fast
 corner (1.32 V, 85 C) with clk, the LO and the baseband running, with the synthesized
 sequencer as the PDK's cells on the same supply (``powerdown`` and ``powerdown_rx_only``
-benches of the run above). Every
-node of the receive mixer then sits at a rail.
+benches of the run above). Every node of the receive mixer then sits at a rail. In
+power-down iref is held at vss, so a reference left on still delivers its 50 uA through
+the IP. Switch the reference off with enable. The power-down figures count vdd alone.
 
 Model
 -----

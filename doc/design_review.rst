@@ -156,7 +156,11 @@ section through by hand. Its findings set the levers used in the redesign.
      - Rows held on the schematic (compression, sideband) run on the extracted core
        once it has its layout key.
      - medium
-     - That is the stricter case. Their figures say that the core is extracted.
+     - They run here with the drawn blocks extracted. That is the stricter case for
+       compression, and the milder case for the sideband and LO feedthrough rows,
+       because the PDK draws one length and width offset for each device instance, so a
+       multi-finger schematic device does not average over its fingers as its extraction
+       does. Their figures say that they come from the extracted blocks.
      - The source named beside each figure in the README.
 
 Review of the split-gate pre-PA

@@ -30,7 +30,7 @@ The figures below come from the clean-clone `.ci/run` on commit afbc0e1 (`signof
 | PA bottom device, Vds less Vdsat at the operating point (mV), own row | at least 50 | 261 | 127 | 387 | met |
 | PA reference unit, Vds less Vdsat (mV), own row | at least 50 | 269 | 116 | 432 | met |
 | pre-PA reference unit, Vds less Vdsat (mV), own row | at least 50 | 550 | 412 | 691 | met |
-| unwanted sideband, worst of 30 mismatch samples (dBc) | at most -28 | -36.0 |  |  | met |
+| unwanted sideband, worst of 30 mismatch samples, drawn blocks extracted (dBc) | at most -28 | -36.0 |  |  | met |
 | envelope within 1 dB after enable, with the sequencer (ns) | at most 150 | 91.8 | 92.4 | 86.9 | met |
 | power-down current (uA), with the synthesized sequencer | at most 5 |  |  | 2.61 | met |
 | active power, 5 GHz LO (mW) | at most 64 | 57.5 |  |  | met |
@@ -38,7 +38,7 @@ The figures below come from the clean-clone `.ci/run` on commit afbc0e1 (`signof
 | enable to ready, enable 1 ns after a rising clk edge (ns), own row | 118 to 121 | 119.2 | 119.2 | 119.1 | met |
 | pre-PA loop phase margin (degrees) | at least 45 | 114.4 | 116.6 | 114.2 | met |
 | pre-PA start-up from either rail (ns) | at most 150 | 57.5 | 65.4 | 49.4 | met |
-| LO feedthrough, worst of 30 samples (dBc), stretch | at most -35 | -30.9 |  |  | open |
+| LO feedthrough, worst of 30 samples, drawn blocks extracted (dBc), stretch | at most -35 | -30.9 |  |  | open |
 | gain at 6 GHz less gain at 2 GHz (dB), stretch | -6 to 6 | -1.73 | -5.27 | -1.86 | met |
 | model gain at 2 GHz against the transistors, magnitude of the difference (dB) | at most 1 | 0.25 | 0.48 | 0.06 | met |
 | model gain at 2 GHz (dB), own row | at least 8 | 14.02 | 13.13 | 12.99 | met |
@@ -69,7 +69,7 @@ The receive rows are the project's own; the specification locks none. Receive ga
 | model receive gain at 2 GHz against the transistors, magnitude of the difference (dB), own row | at most 1 | 0.003 | 0.008 | 0.003 | met |
 | model receive gain at 2 GHz (dB), own row | at least -6 | -3.33 | -2.92 | -3.78 | met |
 
-`signoff/tx_core.toml`, `signoff/lo_buffer.toml`, `signoff/pa_driver.toml` and `signoff/rx_mixer.toml` each hold the kit's DRC and LVS of one drawn block, its LEF abstract against its layout (every schematic port a pin, no metal outside a pin or an obstruction), and the conversion gain at every corner on the chain with that block extracted and the other blocks as schematics without wire loads. The worst corner, slow, gave 13.16 dB with the core extracted, 13.40 dB with the LO buffers, 13.51 dB with the PA driver and 13.59 dB with the receive mixer. The receive mixer's configuration also holds the receive gain on its extraction (-3.28, -2.88 and -3.74 dB at tt, slow and fast). Six planted faults were caught: `en_via_left_out` (a via left out of the core's layout) fails LVS, `rx_gate_slip` (one receive switch gate on the wrong Q line in the schematic alone) and `rx_lo_strap_slip` (one receive switch's gate strapped to the next LO track in the layout) fail the receive mixer's LVS, `rx_lo_strap_slip` also fails the receive image row without mismatch on the chain, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, and `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench. The sideband, LO feedthrough and receive image rows are held at typical over 30 fixed-seed mismatch samples, the power-down rows at fast and the power rows at typical. The specification holds the compression and sideband rows on schematic transistors, and they run here with the drawn blocks extracted, which is the stricter case. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
+`signoff/tx_core.toml`, `signoff/lo_buffer.toml`, `signoff/pa_driver.toml` and `signoff/rx_mixer.toml` each hold the kit's DRC and LVS of one drawn block, its LEF abstract against its layout (every schematic port a pin, no metal outside a pin or an obstruction), and the conversion gain at every corner on the chain with that block extracted and the other blocks as schematics without wire loads. The worst corner, slow, gave 13.16 dB with the core extracted, 13.40 dB with the LO buffers, 13.51 dB with the PA driver and 13.59 dB with the receive mixer. The receive mixer's configuration also holds the receive gain on its extraction (-3.28, -2.88 and -3.74 dB at tt, slow and fast). Six planted faults were caught: `en_via_left_out` (a via left out of the core's layout) fails LVS, `rx_gate_slip` (one receive switch gate on the wrong Q line in the schematic alone) and `rx_lo_strap_slip` (one receive switch's gate strapped to the next LO track in the layout) fail the receive mixer's LVS, `rx_lo_strap_slip` also fails the receive image row without mismatch on the chain, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, and `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench. The sideband, LO feedthrough and receive image rows are held at typical over 30 fixed-seed mismatch samples, the power-down rows at fast and the power rows at typical. The specification holds the compression and sideband rows on schematic transistors. They run here with the drawn blocks extracted. That is the stricter case for compression, and the milder case for the sideband and LO feedthrough rows, because the PDK draws one length and width offset for each device instance, so a multi-finger schematic device does not average over its fingers as its extraction does. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
 
 The chain's gain, transmit and receive, was also run once at the crossings of the specification's ranges on the drawn blocks (`make crossings` on commit 90f9d89, stopped after every `gain_2g` run, see the Crossings document in doc). That was before the receive mixer was drawn and its common mode reworked, and the crossings were not run again on this design. The transmit gain holds at least 8 dB at every crossing, the lowest being 10.02 dB at ss MOS, 1.08 V and 85 C with best-case passives (8.49 dB before the blocks were drawn and the PA widened), and the receive gain holds its row at every crossing. The compression and block benches at the crossings were last run before the drawing (commit d9b699e), where they held their rows.
 
@@ -105,7 +105,7 @@ Open items stand in `signoff/pending` with their reason: the LO feedthrough stre
 | vdd, vss | supply | 1.08 to 1.32 V |
 | bb_ip, bb_in, bb_qp, bb_qn | in | baseband from 50 ohm a side, 0.2 V common mode, DC-coupled |
 | lo_ip, lo_in, lo_qp, lo_qn | in | LO at CML levels (vdd and vdd - 0.4 V) through 50 ohm a side, lo_q lags lo_i by 90 degrees |
-| iref | in | 50 uA sunk by the IP from a bench source on its own supply; the pin sits near 0.8 V (0.81 V at slow in a scratch run of the first design review, schematic) |
+| iref | in | 50 uA sunk by the IP from a bench source on its own supply; the pin sits near 0.8 V (0.81 V at slow in a scratch run of the first design review, schematic). In power-down iref is held at vss, so a reference left on still delivers its 50 uA through the IP. Switch the reference off with enable. The power-down figures count vdd alone. |
 | clk | in | 50 MHz, running also while the IP is off |
 | rst_n, enable | in | asynchronous, active low reset and active high enable |
 | out_p, out_n | out | 100 ohm differential load, 50 fF a pin |
