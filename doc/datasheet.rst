@@ -1132,7 +1132,10 @@ of ``signoff/upconverter.toml`` simulates the four extractions together. Each sc
 also writes the cell's LEF abstract (``build/layout/CELL.lef``) from the layout it has
 drawn, with a pin on the metal under each port's label and obstructions over all other
 metal from Metal1 to TopMetal1, and the cell's configuration holds it to signoff's lef
-check. The bias tree is not drawn yet, and its schematic carries estimated wire loads.
+check. The tests also hold every cell to the wide-line spacing rules M1.e and Mn.e
+read without KLayout's shielding, under which the kit's deck does not flag two wide
+lines that face each other too closely. The bias tree is not drawn yet, and its
+schematic carries estimated wire loads.
 
 .. list-table::
    :header-rows: 1

@@ -596,3 +596,21 @@ Failures met with the reworked common mode
 - The floorplan's wire loads and the model's typical parameter file had been generated
   before the bias tree's source switches, which grow the bias tree's estimated outline.
   Both were generated again before the final run.
+
+Metal2 too close beside wide lines in the one-finger devices
+------------------------------------------------------------
+
+A one-finger device drawn as ``Narrow`` (``layout/drawing.py``) runs each strip's Metal2
+out to its spine. At l = 0.13 um the two pieces were each 1.19 um wide and 0.23 um
+apart along the device's width: clear of M2.b (0.21 um) but under Mn.e, 0.24 um beside
+a line wider than 0.39 um over a run of more than 1.0 um. That gave seven places in
+the receive mixer's bias devices and two in the PA driver's bias row. ``signoff run``
+passed both blocks, because the kit's KLayout deck takes Mn.e as a separation between
+the metal and its wide part with KLayout's default shielding, under which two wide
+lines facing each other are not flagged. Each piece now ends 0.135 um from its strip's
+centre on the inner side, 0.04 um past its Via1 cut, so the two stand 0.24 um apart.
+``tests/test_metal_space.py`` holds every drawn block to M1.e and Mn.e read without
+shielding. A layer-by-layer XOR of the four drawn blocks before and after the fix, run
+in a scratch folder, found only the Metal2 of the PA driver and the receive mixer
+changed. The kit's full rule set (its ``run_drc.py``, density left out) found nothing
+in either block before the fix, in deep and in flat mode, nor after it in deep mode.

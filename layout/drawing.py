@@ -1,6 +1,7 @@
 # Drawing steps shared by the layout scripts: boxes, cut arrays, vias, pins and labels, the kit's PCells,
 # the sizes read from a block's schematic, and the block's LEF abstract.
 
+import math
 import re
 from pathlib import Path
 
@@ -511,11 +512,20 @@ class Narrow:
         poly = draw.shapes_of(cell, "GatPoly")[0].moved(x, y)
         top, bottom = active.top, active.bottom
 
-        for strip, (low, high) in ((strips[0], (sum(left) / 2, left[1])), (strips[-1], (right[0], sum(right) / 2))):
+        # Each strip's Metal2 runs out to its spine, so both pieces are wider than 0.39 um, and two
+        # pieces that face each other along the device's whole width must stand 0.24 um apart (M2.e),
+        # not the 0.21 um of M2.b. Over a short gate (strips 0.51 um apart at l = 0.13 um) each piece is
+        # therefore cut back on its inner side, to 0.04 um past its Via1 cut.
+        inner = min(0.14, math.floor((strips[-1].center().x - strips[0].center().x - 0.24) / 2 / 0.005) * 0.005)
+        if inner < 0.095 + 0.01:
+            raise ValueError(f"{model} {parameters}: strips too close for the Metal2 space and the Via1 enclosure")
+        for strip, (low, high), (reach_left, reach_right) in (
+                (strips[0], (sum(left) / 2, left[1]), (0.14, inner)),
+                (strips[-1], (right[0], sum(right) / 2), (inner, 0.14))):
             centre = strip.center().x
             draw.box("Metal1", centre - 0.13, bottom, centre + 0.13, top)
             draw.cuts("Via1", centre - 0.13, bottom, centre + 0.13, top, 0.19, 0.29, 0.035, 0.05)
-            draw.box("Metal2", min(low, centre - 0.14), bottom, max(high, centre + 0.14), top)
+            draw.box("Metal2", min(low, centre - reach_left), bottom, max(high, centre + reach_right), top)
             draw.cuts("Via2", snap(low), bottom, snap(high), top, 0.19, 0.29, 0.05, 0.05)
 
         # gate bar

@@ -178,5 +178,5 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | flow | the stock-flow configuration, constraints and scripts of the sequencer, and the generator of its cell netlist |
 | bench | the ngspice testbenches, their shared sources and loads, the d_cosim wrapper of the sequencer, bench/measure (Python), the model bench (bench/model), the sequencer's Icarus testbenches (bench/logic), the held chain shared by the block, loop-gain and model decks (bench/held_chain.spice), the runs outside CI (bench/blocks, bench/crossings.toml and bench/crossings.py; bench/power_blocks.*; bench/receive_sweep.*) |
 | signoff | upconverter.toml (kind models, the whole chain) and one analog configuration a drawn block (tx_core, lo_buffer, pa_driver, rx_mixer), the copied limits and the pending list |
-| tests | pytest of the measurement code, with its synthesized inputs in tests/cases, a test of the LO buffer's LEF abstract against its GDS and schematic, and the planted faults in tests/faults |
+| tests | pytest of the measurement code, with its synthesized inputs in tests/cases, a test of the LO buffer's LEF abstract against its GDS and schematic, a test of the wide-line spacing rules M1.e and Mn.e on every drawn block (read without the shielding under which the kit's deck misses two wide lines too close), and the planted faults in tests/faults |
 | doc | datasheet, design review, design notes, the crossings, the plots and the script that makes them |
