@@ -277,8 +277,14 @@ every chain run the core, the LO buffers, the PA driver and the receive mixer ar
 extractions (capacitance only) with the floorplan's wires between blocks, the bias tree
 is schematic transistors, and the inductors are lumped models. The receive mixer is on
 the LO lines in every run, with its
-input terminated. Min and max are taken over the three corners, with
-the corner that sets them in parentheses, and typ is the typical corner. Rows marked
+input terminated. The Metal2 of the one-finger bias devices in the PA driver and the
+receive mixer was cut back after that run (Design notes, Metal2 too close beside wide
+lines in the one-finger devices). The clean-clone ``.ci/run`` on commit 7bdac4d, which
+has that change, ended with SIGNOFF PASS on all five configurations and gave the same
+figure for every sign-off row at every corner, to the precision printed here, but for
+the receive image without mismatch at 0.1 GHz, which is that run's. Min and max are
+taken over the three corners, with the corner that sets them in parentheses, and typ is
+the typical corner. Rows marked
 "project" are the project's own, and every other limit is the specification's.
 
 .. list-table::
@@ -514,8 +520,8 @@ f_LO + f_BB. The image is the component of rx_i + j rx_q at -f_BB.
      -
    * - Receive image, 0.1 GHz LO (10 MHz baseband), without mismatch
      - -94.2 (fast)
-     - -90.1
-     - -90.1 (tt)
+     - -90.9
+     - -90.9 (tt)
      - at most -40
      - dBc
      - n
