@@ -608,8 +608,11 @@ the receive mixer's bias devices and two in the PA driver's bias row. ``signoff 
 passed both blocks, because the kit's KLayout deck takes Mn.e as a separation between
 the metal and its wide part with KLayout's default shielding, under which two wide
 lines facing each other are not flagged. On its inner side each piece now ends 0.14 um
-past its strip's centre, or nearer where that would leave the two under 0.24 um apart:
-at l = 0.13 um it ends 0.135 um past the centre, 0.04 um past its Via1 cut.
+past its strip's centre, or nearer where that would leave the two under 0.25 um apart
+(the rule and a grid step): at l = 0.13 um it ends 0.13 um past the centre, 0.035 um
+past its Via1 cut. The first cut of this fix reckoned the step in floating point, and
+rounding left two of the nine places 0.24 um apart and the rest 0.25 um; the step is
+now counted in nm.
 ``tests/test_metal_space.py`` holds every drawn block to M1.e and Mn.e read without
 shielding. A layer-by-layer XOR of the four drawn blocks before and after the fix, run
 in a scratch folder, found only the Metal2 of the PA driver and the receive mixer

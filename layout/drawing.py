@@ -1,7 +1,6 @@
 # Drawing steps shared by the layout scripts: boxes, cut arrays, vias, pins and labels, the kit's PCells,
 # the sizes read from a block's schematic, and the block's LEF abstract.
 
-import math
 import re
 from pathlib import Path
 
@@ -514,9 +513,11 @@ class Narrow:
 
         # Each strip's Metal2 runs out to its spine, so both pieces are wider than 0.39 um, and two
         # pieces that face each other along the device's whole width must stand 0.24 um apart (M2.e),
-        # not the 0.21 um of M2.b. Over a short gate (strips 0.51 um apart at l = 0.13 um) each piece is
-        # therefore cut back on its inner side, to 0.04 um past its Via1 cut.
-        inner = min(0.14, math.floor((strips[-1].center().x - strips[0].center().x - 0.24) / 2 / 0.005) * 0.005)
+        # not the 0.21 um of M2.b; 0.25 um keeps a grid step in hand. Over a short gate (strips 0.51 um
+        # apart at l = 0.13 um) each piece is therefore cut back on its inner side to 0.13 um past its
+        # strip's centre, 0.035 um past its Via1 cut. Counted in nm, so that no rounding moves a step.
+        apart = round((strips[-1].center().x - strips[0].center().x) * 1000)
+        inner = min(140, (apart - 250) // 2 // 5 * 5) / 1000
         if inner < 0.095 + 0.01:
             raise ValueError(f"{model} {parameters}: strips too close for the Metal2 space and the Via1 enclosure")
         for strip, (low, high), (reach_left, reach_right) in (
