@@ -279,7 +279,7 @@ is schematic transistors, and the inductors are lumped models. The receive mixer
 the LO lines in every run, with its
 input terminated. The Metal2 of the one-finger bias devices in the PA driver and the
 receive mixer was cut back after that run (Design notes, Metal2 too close beside wide
-lines in the one-finger devices). The clean-clone ``.ci/run`` on commit 7bdac4d, which
+lines in the one-finger devices). The clean-clone ``.ci/run`` on commit 9cc8648, which
 has that change, ended with SIGNOFF PASS on all five configurations and gave the same
 figure for every sign-off row at every corner, to the precision printed here, but for
 the receive image without mismatch at 0.1 GHz, which is that run's. Min and max are
@@ -519,9 +519,9 @@ f_LO + f_BB. The image is the component of rx_i + j rx_q at -f_BB.
      - dBc
      -
    * - Receive image, 0.1 GHz LO (10 MHz baseband), without mismatch
-     - -94.2 (fast)
-     - -90.9
-     - -90.9 (tt)
+     - -94.3 (fast)
+     - -90.0
+     - -90.0 (tt)
      - at most -40
      - dBc
      - n

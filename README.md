@@ -18,7 +18,7 @@ The LO buffers are CML pairs with rppd loads and shunt-peaking inductors. They d
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` on commit afbc0e1 (`signoff run` on `signoff/lo_buffer.toml`, `signoff/pa_driver.toml`, `signoff/rx_mixer.toml`, `signoff/tx_core.toml` and `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). All five configurations ended with SIGNOFF PASS. The core, the LO buffers, the PA driver and the receive mixer are their extractions (capacitance only) in every chain run, with the floorplan's wires between blocks, and the bias tree and inductors are schematic transistors and lumped models. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit, wake-up and receive settling runs, and as its synthesized kit cells in the power-down runs. The model rows come from the model, built at each corner from block runs with the drawn blocks extracted. Every transmit row is held with the receive mixer on the LO lines and its input terminated. The Metal2 of the one-finger bias devices in the PA driver and the receive mixer was cut back after that run (Design notes, Metal2 too close beside wide lines in the one-finger devices). The clean-clone `.ci/run` on commit 7bdac4d, which has that change, ended with SIGNOFF PASS on all five configurations and gave the same figure for every row of the tables at every corner, to the precision printed, but for the receive image without mismatch at 0.1 GHz at tt and slow, which are that run's.
+The figures below come from the clean-clone `.ci/run` on commit afbc0e1 (`signoff run` on `signoff/lo_buffer.toml`, `signoff/pa_driver.toml`, `signoff/rx_mixer.toml`, `signoff/tx_core.toml` and `signoff/upconverter.toml`) at the corners of the specification: typical (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case R and C) and fast (ff, 1.32 V, 85 C, best-case R and C). All five configurations ended with SIGNOFF PASS. The core, the LO buffers, the PA driver and the receive mixer are their extractions (capacitance only) in every chain run, with the floorplan's wires between blocks, and the bias tree and inductors are schematic transistors and lumped models. The loop-gain bench builds the pre-PA from its schematic pieces. The sequencer runs as RTL in d_cosim in the transmit, wake-up and receive settling runs, and as its synthesized kit cells in the power-down runs. The model rows come from the model, built at each corner from block runs with the drawn blocks extracted. Every transmit row is held with the receive mixer on the LO lines and its input terminated. The Metal2 of the one-finger bias devices in the PA driver and the receive mixer was cut back after that run (Design notes, Metal2 too close beside wide lines in the one-finger devices). The clean-clone `.ci/run` on commit 9cc8648, which has that change, ended with SIGNOFF PASS on all five configurations and gave the same figure for every row of the tables at every corner, to the precision printed, but for the receive image without mismatch at 0.1 GHz, which is that run's.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The receive rows are the project's own; the specification locks none. Receive ga
 | receive gain at 0.1 GHz less that at 2 GHz (dB) | -6 to 6 | 0.24 | 0.02 | 0.42 | met |
 | receive gain at 5 GHz less that at 2 GHz (dB) | -6 to 6 | -1.35 | -1.31 | -1.28 | met |
 | receive image without mismatch at 2 GHz (dBc) | at most -40 | -88.5 | -91.7 | -84.9 | met |
-| receive image without mismatch at 0.1 GHz (dBc) | at most -40 | -90.9 | -93.0 | -94.2 | met |
+| receive image without mismatch at 0.1 GHz (dBc) | at most -40 | -90.0 | -93.1 | -94.3 | met |
 | receive image without mismatch at 5 GHz (dBc) | at most -40 | -65.8 | -70.3 | -65.9 | met |
 | receive image, worst of 30 mismatch samples (dBc) | at most -28 | -31.4 |  |  | met |
 | receive input 1 dB compression, available power (dBm), aim -4 | at least -10 | -4.01 | -3.68 | -5.01 | met |
@@ -69,7 +69,7 @@ The receive rows are the project's own; the specification locks none. Receive ga
 | model receive gain at 2 GHz against the transistors, magnitude of the difference (dB), own row | at most 1 | 0.003 | 0.008 | 0.003 | met |
 | model receive gain at 2 GHz (dB), own row | at least -6 | -3.33 | -2.92 | -3.78 | met |
 
-`signoff/tx_core.toml`, `signoff/lo_buffer.toml`, `signoff/pa_driver.toml` and `signoff/rx_mixer.toml` each hold the kit's DRC and LVS of one drawn block, its LEF abstract against its layout (every schematic port a pin, no metal outside a pin or an obstruction), and the conversion gain at every corner on the chain with that block extracted and the other blocks as schematics without wire loads. At slow, the whole chain's worst corner, the gain was 13.16 dB with the core extracted, 13.40 dB with the LO buffers, 13.51 dB with the PA driver and 13.59 dB with the receive mixer; with the PA driver extracted, fast is lower still (13.49 dB on commit 7bdac4d). The receive mixer's configuration also holds the receive gain on its extraction (-3.28, -2.88 and -3.74 dB at tt, slow and fast). Six planted faults were caught: `en_via_left_out` (a via left out of the core's layout) fails LVS, `rx_gate_slip` (one receive switch gate on the wrong Q line in the schematic alone) and `rx_lo_strap_slip` (one receive switch's gate strapped to the next LO track in the layout) fail the receive mixer's LVS, `rx_lo_strap_slip` also fails the receive image row without mismatch on the chain, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, and `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench. The sideband, LO feedthrough and receive image rows are held at typical over 30 fixed-seed mismatch samples, the power-down rows at fast and the power rows at typical. The specification holds the compression and sideband rows on schematic transistors. They run here with the drawn blocks extracted. That is the stricter case for compression, and the milder case for the sideband and LO feedthrough rows, because the PDK draws one length and width offset for each device instance, so a multi-finger schematic device does not average over its fingers as its extraction does. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
+`signoff/tx_core.toml`, `signoff/lo_buffer.toml`, `signoff/pa_driver.toml` and `signoff/rx_mixer.toml` each hold the kit's DRC and LVS of one drawn block, its LEF abstract against its layout (every schematic port a pin, no metal outside a pin or an obstruction), and the conversion gain at every corner on the chain with that block extracted and the other blocks as schematics without wire loads. At slow, the whole chain's worst corner, the gain was 13.16 dB with the core extracted, 13.40 dB with the LO buffers, 13.51 dB with the PA driver and 13.59 dB with the receive mixer; with the PA driver extracted, fast is lower still (13.49 dB on commit 9cc8648). The receive mixer's configuration also holds the receive gain on its extraction (-3.28, -2.88 and -3.74 dB at tt, slow and fast). Six planted faults were caught: `en_via_left_out` (a via left out of the core's layout) fails LVS, `rx_gate_slip` (one receive switch gate on the wrong Q line in the schematic alone) and `rx_lo_strap_slip` (one receive switch's gate strapped to the next LO track in the layout) fail the receive mixer's LVS, `rx_lo_strap_slip` also fails the receive image row without mismatch on the chain, `crossed_q_inductors` (the Q mixer outputs crossed at the top) fails the conversion gain row, `pa_coupling_cap_slip` (the PA coupling capacitors drawn 5 um square instead of 50 um) fails the model's own gain row, and `and_clock_gate` (an AND-type clock gate) fails the sequencer's testbench. The sideband, LO feedthrough and receive image rows are held at typical over 30 fixed-seed mismatch samples, the power-down rows at fast and the power rows at typical. The specification holds the compression and sideband rows on schematic transistors. They run here with the drawn blocks extracted. That is the stricter case for compression, and the milder case for the sideband and LO feedthrough rows, because the PDK draws one length and width offset for each device instance, so a multi-finger schematic device does not average over its fingers as its extraction does. The enable-to-ready row is the project's own. It is read from the `wakeup` bench (the sequencer and its kit buffers with the clock and enable of the transmit bench) and guards the clock gate's phase. The LO feedthrough stretch row is printed and gates nothing; it stays open in `signoff/pending`.
 
 The chain's gain, transmit and receive, was also run once at the crossings of the specification's ranges on the drawn blocks (`make crossings` on commit 90f9d89, stopped after every `gain_2g` run, see the Crossings document in doc). That was before the receive mixer was drawn and its common mode reworked, and the crossings were not run again on this design. The transmit gain holds at least 8 dB at every crossing, the lowest being 10.02 dB at ss MOS, 1.08 V and 85 C with best-case passives (8.49 dB before the blocks were drawn and the PA widened), and the receive gain holds its row at every crossing. The compression and block benches at the crossings were last run before the drawing (commit d9b699e), where they held their rows.
 
@@ -96,7 +96,7 @@ Open items stand in `signoff/pending` with their reason: the LO feedthrough stre
 | startup, wakeup, stability, receive_noise, receive_reenable, bias_headroom | 18 | 3.1 | 0.6 |
 | planted faults, reruns | 4 | 8.6 (stage) | 8.6 (pa_coupling_cap_slip) |
 
-`make typical` on the clean clone printed 16.125 dB, 91.81 ns of settling and 119.15 ns to ready. The same run on commit 7bdac4d took 81.0 minutes of wall time and 485 minutes of CPU time with nothing else running, and the run on commit ff85d59 54.5 and 341 minutes; what slowed them is not known. The receive mixer's layout key cost little: one `gain_2g` command at tt (tt and tt at 85 C) took 168.8 s of CPU time with it and 166.8 s without it, before the tolerance changed.
+`make typical` on the clean clone printed 16.125 dB, 91.81 ns of settling and 119.15 ns to ready. The same run on commit 9cc8648 took 76.8 minutes of wall time and 467 minutes of CPU time with nothing else running, and the runs on commits ff85d59 and 7bdac4d 54.5 and 341, and 81.0 and 485 minutes; what slowed them is not known. The receive mixer's layout key cost little: one `gain_2g` command at tt (tt and tt at 85 C) took 168.8 s of CPU time with it and 166.8 s without it, before the tolerance changed.
 
 ## Interface
 
