@@ -612,12 +612,13 @@ past its strip's centre, or nearer where that would leave the two under 0.25 um 
 (the rule and a grid step): at l = 0.13 um it ends 0.13 um past the centre, 0.035 um
 past its Via1 cut. The first cut of this fix reckoned the step in floating point, and
 rounding left two of the nine places 0.24 um apart and the rest 0.25 um; the step is
-now counted in nm. In the clean-clone runs of ``.ci/run`` no sign-off row moved at the
-precision that the README prints but the receive image without mismatch at 0.1 GHz,
-which sits near -90 dBc and read -90.1, -90.9 and -90.0 dBc at tt on commits afbc0e1,
-7bdac4d (the first cut) and 9cc8648.
-``tests/test_metal_space.py`` holds every drawn block to M1.e and Mn.e read without
-shielding. A layer-by-layer XOR of the four drawn blocks before and after the fix, run
-in a scratch folder, found only the Metal2 of the PA driver and the receive mixer
-changed. The kit's full rule set (its ``run_drc.py``, density left out) found nothing
-in either block before the fix, in deep and in flat mode, nor after it in deep mode.
+now counted in nm. ``tests/test_metal_space.py`` holds every drawn block to M1.e and
+Mn.e read without shielding. A layer-by-layer XOR of the four drawn blocks before the
+fix, after its first cut and after the second, run in a scratch folder, found only the
+Metal2 of the PA driver and the receive mixer changed. The kit's full rule set (its
+``run_drc.py``, density left out) found nothing in either block before the fix, in deep
+and in flat mode, nor after the first cut in deep mode; the final blocks passed the
+kit's deck in ``signoff run``. In the clean-clone runs of ``.ci/run`` no sign-off row
+moved at the precision that the README prints but the receive image without mismatch
+at 0.1 GHz, which sits near -90 dBc and read -90.1, -90.9 and -90.0 dBc at tt on
+commits afbc0e1, 7bdac4d (the first cut) and 9cc8648.
